@@ -1,0 +1,1 @@
+"""klarwideband measurement code and behavioural model."""

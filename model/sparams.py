@@ -1,0 +1,83 @@
+"""S-parameter reduction: band gain, match, flatness, Rollett K and |delta|."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from model.ngspice_data import DataError, band_mask, figure_line, read_table
+
+BAND = (3.1e9, 4.8e9)
+STABILITY_SPAN = (0.1e9, 15e9)
+FLOOR_DB = -200.0
+
+
+def network(path):
+    """The two-port that an ngspice sp run wrote, as a scikit-rf network."""
+    columns = read_table(path)
+    wanted = ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]
+    if missing := [name for name in wanted if name not in columns]:
+        raise DataError(f"{path}: no column {', '.join(missing)}")
+    frequency = columns["frequency"].real
+    if np.any(np.diff(frequency) <= 0):
+        raise DataError(f"{path}: frequencies do not rise")
+    s = np.empty((len(frequency), 2, 2), complex)
+    s[:, 0, 0] = columns["s_1_1"]
+    s[:, 0, 1] = columns["s_1_2"]
+    s[:, 1, 0] = columns["s_2_1"]
+    s[:, 1, 1] = columns["s_2_2"]
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s)
+
+
+def decibels(values):
+    return 20 * np.log10(np.maximum(np.abs(values), 10 ** (FLOOR_DB / 20)))
+
+
+def figures(two_port, band=BAND, span=STABILITY_SPAN):
+    """The sparam bench's figures of one two-port."""
+    frequency = two_port.f
+    inside = band_mask(frequency, *band)
+    stable = band_mask(frequency, *span)
+    s21 = decibels(two_port.s[:, 1, 0])[inside]
+    s11 = decibels(two_port.s[:, 0, 0])[inside]
+
+    # Rollett factor and determinant
+    k = two_port.stability[stable]
+    s = two_port.s[stable]
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+
+    return {
+        "s21_min_db": float(s21.min()),
+        "s11_max_db": float(s11.max()),
+        "k_min": float(k.min()),
+        "delta_max": float(delta.max()),
+        "s21_flat_db": float((s21.max() - s21.min()) / 2),
+    }
+
+
+def report(path):
+    two_port = network(path)
+    values = figures(two_port)
+    frequency = two_port.f
+    at = int(np.argmin(np.abs(frequency - 4e9)))
+    print(f"at {frequency[at] / 1e9:.3f} GHz: S21 {decibels(two_port.s[at, 1, 0]):.2f} dB, "
+          f"S11 {decibels(two_port.s[at, 0, 0]):.2f} dB, S22 {decibels(two_port.s[at, 1, 1]):.2f} dB, "
+          f"S12 {decibels(two_port.s[at, 0, 1]):.2f} dB")
+    for name, value in values.items():
+        print(figure_line(name, value))
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        report(folder / "sparams.dat")
+    except DataError as error:
+        print(f"sparams: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,42 @@
+* Source follower output stage
+
+.subckt follower fol_g rfout vb_fol vbn_fol vdd vss
+
+* AC coupling and gate bias
+XCF fol_g fg sky130_fd_pr__cap_mim_m3_1 w=22 l=44  $ 2 pF, ten times M4's gate
+XRF vb_fol fg vss sky130_fd_pr__res_high_po_0p35 l=18  $ 19 kohm, corner with C_F near 4 MHz
+
+* gate stopper
+XRG1 fg g4 vss sky130_fd_pr__res_high_po_5p73 l=1  $ 130 ohm, smaller values let the output go negative near 5 GHz at ff_cold
+
+* follower and sink
+XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=160 ad=46.4 as=46.98 pd=366.4 ps=370.98  $ gm near 70 mS at 6 mA
+XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=160 ad=46.4 as=46.98 pd=366.4 ps=370.98  $ long for a 2% mirror, Vdsat near 0.2 V
+XCSINK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, holds the sink gate against drain feedthrough
+
+* drain filter
+* The follower's signal current would otherwise flow in the bond wire, and the
+* supply ripple returns to fol_g through R_D. That loop made the output port
+* negative near 0.6 GHz at ff_cold.
+XRFD1 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5  $ eight in parallel, 25 ohm, 0.15 V drop
+XRFD2 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD3 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD4 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD5 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD6 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD7 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD8 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XCFD1 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ six units, 11 pF
+XCFD2 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFD3 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFD4 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFD5 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFD6 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* output coupling
+XCOUT1 fs rfout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 5 pF in five units, below the generator's limit
+XCOUT2 fs rfout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCOUT3 fs rfout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCOUT4 fs rfout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCOUT5 fs rfout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+.ends follower
