@@ -5,7 +5,7 @@ CONFIG := signoff/klarwideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise p1db supply function
 
-.PHONY: all deps pytest sim signoff test clean
+.PHONY: all deps pytest sim signoff test p1db-steps clean
 
 all: sim
 
@@ -17,11 +17,14 @@ pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # Run every bench at the typical corner and print the results table
-sim:
+sim: deps
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+	@echo "== results at tt (schematic)"
+	@head -n 2 build/signoff/klarwideband.sim.sparam/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/klarwideband.sim.$$bench/spec/table.md; done
 
 # Run the whole sign-off on each configuration; only PASS or OPEN is accepted
 signoff:
@@ -39,6 +42,30 @@ signoff:
 	done
 
 test: pytest signoff
+
+# Rerun the compression bench at tt with every step twice as long
+# The record run for the step-length check, outside CI: IP1dB must move less
+# than 0.2 dB between the two.
+STEPS_DIR := build/p1db_steps
+CELLS := spice/lna_core.spice spice/cg_stage.spice spice/cascode_stage.spice spice/follower.spice \
+	spice/mirror_bank.spice spice/decap.spice spice/bias_ref.spice
+p1db-steps: deps
+	@for length in short long; do \
+		mkdir -p $(STEPS_DIR)/$$length; \
+		printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(STEPS_DIR)/$$length/.spiceinit; \
+		{ echo "* compression, $$length steps, tt"; \
+		  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+		  echo ".temp 27"; echo ".param vdd=1.8"; \
+		  for cell in $(CELLS); do echo ".include $(CURDIR)/$$cell"; done; \
+		  tail -n +2 benches/p1db.sp | sed 's#^.include environment.spice#.include $(CURDIR)/benches/environment.spice#'; \
+		} > $(STEPS_DIR)/$$length/deck.sp; \
+	done
+	@sed -i 's/tran 1p 6n 0 1p/tran 1p 12n 0 1p/; s/from=4n to=6n/from=10n to=12n/g' $(STEPS_DIR)/long/deck.sp
+	@for length in short long; do \
+		echo "== compression with $$length steps"; \
+		(cd $(STEPS_DIR)/$$length && ngspice -b deck.sp > run.log 2>&1) || exit 1; \
+		SIGNOFF_DIR=$(STEPS_DIR)/$$length $(PYTHON) -m model.compression || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -27,7 +27,7 @@ XCFCG vbn_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
 
 * Replicate M2 at 1:40
 * The replica is cascoded from the cascode level so that its drain sits at the
-* same 0.3 V as M2, because the short channel makes the current follow vds.
+* same 0.5 V as M2, because the short channel makes the current follow vds.
 XMPCS cs_diode pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06  $ 13 units, low-power current
 XMPCSH cs_switch pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=74 l=1 nf=37 ad=11.02 as=11.02 pd=87.02 ps=87.02  $ 37 units added in high gain
 XMSCS cs_diode hg_n cs_switch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ small drop at the high-gain current
