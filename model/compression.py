@@ -1,13 +1,12 @@
 """Input 1 dB compression point from a stepped single-tone run."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model.ngspice_data import DataError, figure_line
+from model.ngspice_data import DataError, figure_line, post_main
 
 LOAD_OHMS = 50.0
 
@@ -65,17 +64,15 @@ def input_p1db(input_dbm, output_amplitude, small_signal_steps=3, load_ohms=LOAD
     return float(input_dbm[last - 1] + fraction * (input_dbm[last] - input_dbm[last - 1])), float(small)
 
 
-def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        input_dbm, amplitude = read_steps(folder / "p1db_steps.txt")
-        point, gain = input_p1db(input_dbm, amplitude)
-    except DataError as error:
-        print(f"compression: {error}", file=sys.stderr)
-        return 1
+def report(folder):
+    input_dbm, amplitude = read_steps(folder / "p1db_steps.txt")
+    point, gain = input_p1db(input_dbm, amplitude)
     print(f"small-signal gain {gain:.2f} dB over the first steps")
     print(figure_line("ip1db_dbm", point, 3))
-    return 0
+
+
+def main(argv):
+    return post_main(argv, "compression", report)
 
 
 if __name__ == "__main__":

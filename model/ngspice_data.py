@@ -1,6 +1,8 @@
 """Reading of ngspice wrdata tables."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -64,3 +66,14 @@ def figure_line(name, value, digits=4):
     if not math.isfinite(value):
         raise DataError(f"{name} is not finite")
     return f"{name} = {value:.{digits}f}"
+
+
+def post_main(argv, label, report):
+    """Run report on the bench's results folder; a DataError fails the post."""
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        report(folder)
+    except DataError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,13 +1,12 @@
 """Noise figure from ngspice .noise, referred to a 290 K source."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model.ngspice_data import DataError, band_mask, figure_line, read_table
+from model.ngspice_data import DataError, band_mask, figure_line, post_main, read_table
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -71,13 +70,7 @@ def report(folder, source_ohms=50.0):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        report(folder)
-    except DataError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post_main(argv, "noise", report)
 
 
 if __name__ == "__main__":

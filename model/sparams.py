@@ -1,13 +1,11 @@
 """S-parameter reduction: band gain, match, flatness, Rollett K and |delta|."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 import skrf
 
-from model.ngspice_data import DataError, band_mask, figure_line, read_table
+from model.ngspice_data import DataError, band_mask, figure_line, post_main, read_table
 
 BAND = (3.1e9, 4.8e9)
 STABILITY_SPAN = (0.1e9, 15e9)
@@ -70,13 +68,7 @@ def report(path):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        report(folder / "sparams.dat")
-    except DataError as error:
-        print(f"sparams: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post_main(argv, "sparams", lambda folder: report(folder / "sparams.dat"))
 
 
 if __name__ == "__main__":
