@@ -36,7 +36,7 @@ signoff:
 		cat build/$$(basename $$config .toml).signoff.log; \
 		verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
 		case "$$verdict" in \
-			"SIGNOFF PASS"|"SIGNOFF OPEN") [ $$status -eq 0 ] || exit 1 ;; \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || exit 1 ;; \
 			*) echo "$$config: verdict '$$verdict' is neither PASS nor OPEN"; exit 1 ;; \
 		esac; \
 	done
