@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/klarwideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise p1db supply function
+BENCHES := sparam noise p1db supply function stages
 
 .PHONY: all deps pytest sim signoff test p1db-steps clean
 
@@ -29,6 +29,7 @@ sim: deps
 # Run the whole sign-off on each configuration; only PASS or OPEN is accepted
 signoff:
 	@mkdir -p build
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \

@@ -24,7 +24,7 @@ Findings of the first review
      - LP S21 falls to 1.6 to 5.4 dB at ss_hot when HG may sit 7.5 to 10 dB above it.
      - serious
      - A pfet driven by hg_n shorts an extension of R_D in HG, so R_D is near 100 ohm in HG and 270 ohm in LP. The LP current is weighted to the follower (2.4 mA of 5.4 mA). See also S2.
-     - ``sparam`` with hg = 0 at every corner, row s21_lp: 6.60 dB at ss_cold, 6.68 dB at ss_hot. The per-stage LP gain table is not made by a committed bench yet.
+     - ``sparam`` with hg = 0 at every corner, row s21_lp: 6.60 dB at ss_cold, 6.68 dB at ss_hot. ``stages`` prints the gain of each stage at 3.1, 4.0 and 4.8 GHz, in high gain only, because the bench is run in the mode of its one row.
    * - R3
      - With a strong-inversion bias, every current falls to 0.52 to 0.70 of typical at ss_cold, and IP1dB drops to -24 to -26.4 dBm.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - A 400 to 600 um follower puts about 450 fF on fol_g, so the T-coil's bandwidth ends near 4.4 GHz and S21 falls near 9.9 dB at ss_hot.
      - serious
      - M4 is 320 um behind C_F and a 130 ohm gate stopper, the T-coil halves are 2.5 nH (L_A) and 3.5 nH (L_B) with k = 0.3, and C_B is 22 fF.
-     - ``sparam`` at every corner, row s21_hg: 17.15 dB at ss_hot. The separate AC run of the cascode, T-coil and follower that reports its -1 dB frequency is not built yet.
+     - ``sparam`` at every corner, row s21_hg: 17.15 dB at ss_hot. ``stages`` reports the -1 dB frequency of the cascode, T-coil and follower into 50 ohm: 3.68 GHz at ss_hot and 3.79 GHz at tt, which misses the project's own row output_bandwidth (4.8 GHz) and stays on the pending list. The in-band S21 meets its row because the CG load's upper pole makes up the droop.
    * - R6
      - A start-up that never lets go raises I_REF by 17 to 38 % and still passes every row, and the HG sample fell on the mode edge.
      - serious

@@ -27,6 +27,15 @@ Compression at ss_cold
 Weak R_D switch
    The first pfet across the R_D extension was 40 um wide. The pfet's high threshold left it near 100 ohm on, so R_D was 130 ohm instead of 65 ohm, and fol_g sat at 0.79 V at ss_hot, with M3 close to triode. The pfet is now 200 um (about 18 ohm on), and fol_g sits at 0.99 V at ss_hot.
 
+T-coil bandwidth
+   The stage bench reports the -1 dB frequency of the gain from M2's gate through the cascode, T-coil and follower into 50 ohm. It is 3.79 GHz at tt and 3.68 GHz at ss_hot, below the 4.8 GHz band edge, so the project's own row output_bandwidth stays on the pending list. The T-coil adds about 4.4 dB of gain near the low band edge over plain R_D (lab run with both halves at 0.1 nH), and the in-band flatness comes from the upper pole of the CG load. The fol_g node carries about 250 fF and the tap about 150 fF, against an R_D near 100 ohm. Three attempts were made and recorded, all as lab runs:
+
+   1. A grid of L_A (1.5 to 5 nH), L_B (1 to 5 nH) and k (0.3 to 0.7) with the rest fixed reached 4.17 GHz at best.
+   2. A random and local search over L_A, L_B, k, C_B, R_D and the width of M3 reached 6.4 GHz at tt in high gain (L_A 1.46 nH, L_B 0.29 nH, k 0.4, C_B near 0.15 pF, R_D near 80 ohm, M3 at 80 um). With the CG load unchanged, the in-band spread of S21 grew to 6 dB, and LP S21 fell to 5.6 dB at ss_cold.
+   3. A joint search of the CG load and the T-coil, holding margins on S21 in both modes, S11, compression and K, ended with LP S21 at 6.3 dB, S11 at -8.0 dB at ff_cold and the -1 dB frequency at 4.3 GHz, worse than the committed circuit on the binding rows.
+
+   The switched R_D sets a T-coil termination that differs by nearly three between the modes, so a T-coil tuned for high gain loses bandwidth and gain in low power. The next step is to lower the fol_g capacitance (a smaller follower device) before retuning.
+
 Benches
 -------
 

@@ -53,7 +53,7 @@ Every figure below is from the schematic (transistors with estimated wire loads 
 
 At tt the supply power in high gain is 26.2 mW (limit 32 mW), and the start-up branch carries below 1e-12 % of the reference current 9 us after the ramp at every corner. Across 30 fixed-seed mismatch samples at tt, the high-gain supply current stays within -5.3 % and +7.5 % of its typical value (limit 15 %). The noise figure at tt is 3.36 dB, which meets the 3.5 dB stretch goal. Half the in-band spread of S21 at tt is 2.1 dB, which misses the 1 dB stretch goal.
 
-The figures that are not met yet are listed in `signoff/pending`, which CI prints. The behavioural model and its row model_s21, the drawn core, and two of the planted faults are not built yet.
+The figures that are not met yet are listed in `signoff/pending`, which CI prints. The behavioural model and its row model_s21, the drawn core, and two of the planted faults are not built yet, and the project's own row output_bandwidth is missed.
 
 ## Set-up and use
 
@@ -73,7 +73,7 @@ make sim        # installs the Python packages, runs every bench at tt and print
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: `cg_stage`, `cascode_stage`, `follower`, `mirror_bank`, `decap`, `lna_core`, `bias_ref`, `coils`, `wires`, and the top `lna` |
-| `benches/` | one ngspice deck a bench: `sparam`, `noise`, `p1db`, `supply`, `function`, all sharing `environment.spice` |
+| `benches/` | one ngspice deck a bench: `sparam`, `noise`, `p1db`, `supply`, `function`, `stages`, all sharing `environment.spice` |
 | `model/` | measurement code run after the benches: the S-parameter reduction, the noise figure and the compression point |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `tests/` | unit tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
@@ -90,7 +90,8 @@ Every bench feeds vdd through a 1 nH, 0.5 ohm bond model, puts 100 fF of pad cap
 | p1db | 4 GHz tone from -40 to -8 dBm in 1 dB steps, each a 6 ns transient from the operating point | ip1db_dbm |
 | supply | 10 us ramp from 0 V, hg falls at 25 us and rises at 45 us, and the high-gain sample rerun with the mismatch switch off | idd_hg_ma, power_hg_mw, lp_current_ratio, startup_pct, idd_hg_dev_pct, hg_return_pct, lp_hold_pct |
 | function | 50 ps kick at rfin and a 50 mV supply step, then a -40 dBm tone at 4 GHz | ring_mv, gain_db |
+| stages | AC gain of each stage at 3.1, 4.0 and 4.8 GHz, and the -1 dB frequency of the cascode, T-coil and follower from M2's gate | output_f1db_ghz |
 
 The noise source and load are noiseless, and the noise factor is computed as 1 + v_in^2 / (4 k 290 K 50 ohm) from the input-referred noise. The source's temperature therefore plays no part, and the figure holds the standard definition at every corner.
 
-Besides the locked rows, the configuration holds two rows of its own. The high-gain current after hg has fallen and risen again must lie within 2 % of the first high-gain sample, and the low-power current after the mode edge must lie within 5 % of the same circuit started with hg held low. Together they catch a bias that dies on a mode change.
+Besides the locked rows, the configuration holds three rows of its own. The high-gain current after hg has fallen and risen again must lie within 2 % of the first high-gain sample, and the low-power current after the mode edge must lie within 5 % of the same circuit started with hg held low. Together they catch a bias that dies on a mode change. The third row asks the cascode, T-coil and follower to hold their gain within 1 dB up to 4.8 GHz. It is not met yet (3.68 GHz at ss_hot) and stands on the pending list.
