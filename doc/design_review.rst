@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets. A second review of the plan and the specification added cases S1 to S4. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on the schematic (transistors with estimated wire loads and lumped coils), run on 2026-12-23, and name the worst corner of that run.
+The architecture was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets. A second review of the architecture and the specification added cases S1 to S4. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on the schematic (transistors with estimated wire loads and lumped coils), run on 2026-12-23, and name the worst corner of that run.
 
 Findings of the first review
 ----------------------------
@@ -44,7 +44,7 @@ Findings of the first review
      - A start-up that never lets go raises I_REF by 17 to 38 % and still passes every row, and the HG sample fell on the mode edge.
      - serious
      - Locked row startup_off, HG sampled at 19 to 20 us and again at 63 to 64 us. The start-up's sense device holds its gate low only while the reference runs.
-     - ``supply`` at every corner, rows startup (10.67 mA at ss_cold) and startup_off (below 1e-12 %). The planted fault ``tests/faults/startup_pullup.patch`` oversizes the start-up pull-up, and row startup_off then fails (68 % at tt). The project's own row hg_return holds the HG current after the return within 2 % (0.0 % at every corner).
+     - ``supply`` at every corner, rows startup (10.67 mA at ss_cold) and startup_off (below 1e-12 %). The planted fault ``tests/faults/startup_pullup.patch`` oversizes the start-up pull-up, and row startup_off then fails at every corner (46.6 to 78.0 % of the reference current). The project's own row hg_return holds the HG current after the return within 2 % (0.0 % at every corner).
    * - R7
      - The mismatch row judged three sigma about the sample mean, and the budget left out the shared reference.
      - moderate
@@ -53,7 +53,7 @@ Findings of the first review
    * - R8
      - The follower shows a negative resistance to an inductive source, so an internal oscillation could pass every small-signal row.
      - moderate
-     - A 130 ohm gate stopper at M4. Two supply loops through the bond wire were found and broken as well (see ``failures.rst``).
+     - A 130 ohm gate stopper at M4. Two supply loops through the bond wire were found and broken as well (see Design failures and checks, Circuit).
      - ``function`` at every corner in both modes, row ring: 0.17 mV at ss_cold. Row k_min: 8.35 at ff_cold.
    * - R9
      - L_S's series resistance sits in M1's source, so M1 runs 15 to 18 % below its mirror target.
