@@ -28,7 +28,7 @@ Findings of the first review
    * - R3
      - With a strong-inversion bias, every current falls to 0.52 to 0.70 of typical at ss_cold, and IP1dB drops to -24 to -26.4 dBm.
      - serious
-     - The beta multiplier's pair runs in weak inversion, so I_REF is 0.74 of typical at ss_cold. The follower carries 6 mA at tt. M2 runs at 5 mA with a drain held near 0.55 V, so its gate swing stays below its overdrive.
+     - The beta multiplier's pair runs in weak inversion, so I_REF is 0.74 of typical at ss_cold. The follower carries 6 mA at tt. M2 runs at 5 mA with its drain held near 0.55 V, because at 2.5 mA its gate swing reached its overdrive at ss_cold.
      - ``p1db`` at every corner, row ip1db: -23.81 dBm at ss_cold. ``supply`` prints a follower current of 4.33 mA at ss_cold.
    * - R4
      - Hot, at 1.62 V with resistors low, the DC drop over R_D puts the follower's sink in triode.

@@ -1,7 +1,7 @@
 Design failures and checks
 ==========================
 
-Each entry gives a failure met while the first cut was designed, its cause and its fix. Figures marked as lab runs come from copies of the committed benches run by hand outside CI, often with an ideal bias in place of the mirror bank, and are not reproduced by a make target.
+Each entry gives a failure met while the first cut was designed, its cause and its fix. Every figure is from the schematic (transistors with estimated wire loads and lumped coils); no layout exists yet. Figures not marked otherwise come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23. Figures marked as lab runs come from copies of the committed benches run by hand outside CI, often with an ideal bias in place of the mirror bank, and are not reproduced by a make target.
 
 Circuit
 -------
@@ -44,6 +44,9 @@ Floating output in the supply bench
 
 Operating point of a PWL supply
    The first low-power reference came from ``op`` on a supply whose PWL starts at 0 V, and it read 0 mA. The LP reference is now the same circuit ramped with hg held low and sampled at 19 to 20 us.
+
+Verdict line read too strictly
+   The first clean-clone run of ``.ci/run`` failed although the sign-off ended OPEN, because ``make signoff`` compared the whole last line with ``SIGNOFF OPEN``, and the line goes on with a summary. The Makefile now matches the verdict at the start of the line.
 
 No pi in hsa mode
    ngspice in the kit's compatibility mode has no ``pi`` in expressions, so the coil model writes 2 pi 4 GHz as 2.51327e10.

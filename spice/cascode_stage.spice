@@ -8,7 +8,7 @@ XCC2 cs_in g2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRBIAS vbn_cs g2 vss sky130_fd_pr__res_high_po_0p35 l=10  $ 11 kohm, light load on g2
 
 * gain device and cascode
-XM2 m2d g2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78  $ 5 mA at Vov near 0.2 V, swing at g2 stays below Vov at ss_cold
+XM2 m2d g2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78  $ 5 mA for gm near 44 mS and Vdsat near 0.13 V, sized for compression at ss_cold
 XM3 cs_d vb_cas m2d vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78  $ matched to M2 for the replica
 XCCAS vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, AC ground at the cascode gate
 

@@ -9,7 +9,7 @@ XCG2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input device
-XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.88  $ gm near 35 mS at 3.1 mA, wide for gm/Id near 11 at ss_hot
+XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.88  $ gm near 35 mS at 3.1 mA, wide for gm/Id near 11
 
 * supply filter for L_D1
 * Without it, supply ripple at the bond resonance reaches M2's gate through

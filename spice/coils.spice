@@ -26,7 +26,7 @@ lta td_r ta_mid 2.5n  $ L_A, shunt-peaking half toward R_D
 rta ta_mid cs_d {2.51327e10*2.5n/10}
 ltb cs_d tb_mid 3.5n  $ L_B, series half into the follower's gate node
 rtb tb_mid fol_g {2.51327e10*3.5n/10}
-kt lta ltb 0.3  $ low k, which keeps the group delay flat
+kt lta ltb 0.3  $ positive, series-aiding from td_r to fol_g
 cta_r td_r vss 10f
 cta_tap cs_d vss 10f
 ctb_g fol_g vss 10f
