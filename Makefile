@@ -5,7 +5,7 @@ CONFIG := signoff/klarwideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise p1db supply function stages
 
-.PHONY: all deps pytest sim signoff test p1db-steps clean
+.PHONY: all deps pytest sim signoff test p1db-steps crossings clean
 
 all: sim
 
@@ -17,14 +17,21 @@ pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # Run every bench at the typical corner and print the results table
+# A missed row does not stop the loop, so the whole table is printed and the
+# missed rows are listed after it. A bench that gives no figure fails.
 sim: deps
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt > build/sim.$$bench.log 2>&1; \
+		cat build/sim.$$bench.log; \
 	done
 	@echo "== results at tt (schematic)"
 	@head -n 2 build/signoff/klarwideband.sim.sparam/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/klarwideband.sim.$$bench/spec/table.md; done
+	@echo "== rows missed at tt"
+	@grep -h "^row .*missed" $(foreach bench,$(BENCHES),build/sim.$(bench).log) || echo "none"
+	@! grep -h "not measured\|^ERROR\|error:" $(foreach bench,$(BENCHES),build/sim.$(bench).log)
 
 # Run the whole sign-off on each configuration; only PASS or OPEN is accepted
 signoff:
@@ -67,6 +74,14 @@ p1db-steps: deps
 		(cd $(STEPS_DIR)/$$length && ngspice -b deck.sp > run.log 2>&1) || exit 1; \
 		SIGNOFF_DIR=$(STEPS_DIR)/$$length $(PYTHON) -m model.compression || exit 1; \
 	done
+
+# Run sparam, p1db and supply at the six crossings, outside CI
+# The configuration is written from the sign-off one, with the crossings as its
+# corners, and only the spec check is run, so the verdict is PARTIAL.
+crossings: deps
+	@$(PYTHON) benches/crossings.py build/crossings/crossings.toml
+	@signoff run build/crossings/crossings.toml --only spec -v 2>&1 | tee build/crossings/crossings.log
+	@cp build/signoff/crossings/spec/table.md build/crossings/table.md 2>/dev/null || true
 
 clean:
 	rm -rf build spec

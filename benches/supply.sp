@@ -15,10 +15,8 @@ vsupply vsupply 0 pwl(0 0 10u {vdd})
 vmode mode 0 pwl(0 0 10u {mode_high} 25u {mode_high} 25.001u 0 45u 0 45.001u {mode_high})
 
 .control
-save i(vsupply) v(vsupply) v(xdut.fol_g) v(xdut.xcore.xfollower.fs)
+save i(vsupply) v(vsupply) v(xdut.fol_g) i(l.xdut.xcoils.xld1.lcoil) i(l.xdut.xcoils.lta)
 save @m.xdut.xref.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xcascode.xm2.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xfollower.xm5.msky130_fd_pr__nfet_01v8[id]
 tran 10n 64u 0 20n
 meas tran hg_first avg i(vsupply) from=19u to=20u
 meas tran lp_sample avg i(vsupply) from=43u to=44u
@@ -28,26 +26,24 @@ meas tran hg_again avg i(vsupply) from=63u to=64u
 meas tran startup_current find @m.xdut.xref.xmstart.msky130_fd_pr__nfet_01v8[id] at=19u
 meas tran reference_current find @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id] at=19u
 
-* stage currents in high gain
-meas tran cg_ma avg @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
-meas tran cascode_ma avg @m.xdut.xcore.xcascode.xm2.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
-meas tran follower_ma avg @m.xdut.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
-meas tran sink_ma avg @m.xdut.xcore.xfollower.xm5.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
+* stage currents from the coil branches outside the core
+* L_D1 carries M1's current and L_A carries the cascode's. The follower's drain
+* is fed inside the core, so its current is read as the rest of the supply
+* current, together with the bias.
+meas tran cg_ma avg i(l.xdut.xcoils.xld1.lcoil) from=19u to=20u
+meas tran cascode_ma avg i(l.xdut.xcoils.lta) from=19u to=20u
 meas tran fol_g_level avg v(xdut.fol_g) from=19u to=20u
-meas tran follower_source avg v(xdut.xcore.xfollower.fs) from=19u to=20u
-meas tran cg_lp_ma avg @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id] from=43u to=44u
-meas tran cascode_lp_ma avg @m.xdut.xcore.xcascode.xm2.msky130_fd_pr__nfet_01v8[id] from=43u to=44u
-meas tran follower_lp_ma avg @m.xdut.xcore.xfollower.xm4.msky130_fd_pr__nfet_01v8[id] from=43u to=44u
+meas tran cg_lp_ma avg i(l.xdut.xcoils.xld1.lcoil) from=43u to=44u
+meas tran cascode_lp_ma avg i(l.xdut.xcoils.lta) from=43u to=44u
 let cg_hg = 1000*cg_ma
 let cascode_hg = 1000*cascode_ma
-let follower_hg = 1000*follower_ma
-let sink_hg = 1000*sink_ma
+let rest_hg = -1000*hg_first - cg_hg - cascode_hg
 let cg_lp = 1000*cg_lp_ma
 let cascode_lp = 1000*cascode_lp_ma
-let follower_lp = 1000*follower_lp_ma
-echo "high-gain stage currents: CG $&cg_hg mA, cascode $&cascode_hg mA, follower $&follower_hg mA, sink $&sink_hg mA"
-echo "low-power stage currents: CG $&cg_lp mA, cascode $&cascode_lp mA, follower $&follower_lp mA"
-echo "fol_g level $&fol_g_level V, follower source level $&follower_source V"
+let rest_lp = -1000*lp_sample - cg_lp - cascode_lp
+echo "high-gain stage currents: CG $&cg_hg mA, cascode $&cascode_hg mA, follower and bias $&rest_hg mA"
+echo "low-power stage currents: CG $&cg_lp mA, cascode $&cascode_lp mA, follower and bias $&rest_lp mA"
+echo "fol_g level in high gain $&fol_g_level V"
 
 let idd_hg = -1000*hg_first
 let idd_lp = -1000*lp_sample

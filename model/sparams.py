@@ -1,4 +1,4 @@
-"""S-parameter reduction: band gain, match, flatness, Rollett K and |delta|."""
+"""S-parameter reduction: band gain, match, flatness, out-of-band gain, Rollett K and |delta|."""
 
 import sys
 
@@ -9,6 +9,7 @@ from model.ngspice_data import DataError, band_mask, figure_line, post_main, rea
 
 BAND = (3.1e9, 4.8e9)
 STABILITY_SPAN = (0.1e9, 15e9)
+WLAN = 2.4e9
 FLOOR_DB = -200.0
 
 
@@ -33,7 +34,14 @@ def decibels(values):
     return 20 * np.log10(np.maximum(np.abs(values), 10 ** (FLOOR_DB / 20)))
 
 
-def figures(two_port, band=BAND, span=STABILITY_SPAN):
+def gain_at(two_port, frequency):
+    """S21 in dB at one frequency, interpolated in dB between the two points around it."""
+    if not two_port.f[0] <= frequency <= two_port.f[-1]:
+        raise DataError(f"the sweep {two_port.f[0]:.4g} to {two_port.f[-1]:.4g} Hz does not reach {frequency:.4g} Hz")
+    return float(np.interp(frequency, two_port.f, decibels(two_port.s[:, 1, 0])))
+
+
+def figures(two_port, band=BAND, span=STABILITY_SPAN, blocker=WLAN):
     """The sparam bench's figures of one two-port."""
     frequency = two_port.f
     inside = band_mask(frequency, *band)
@@ -52,6 +60,7 @@ def figures(two_port, band=BAND, span=STABILITY_SPAN):
         "k_min": float(k.min()),
         "delta_max": float(delta.max()),
         "s21_flat_db": float((s21.max() - s21.min()) / 2),
+        "s21_2g4_db": gain_at(two_port, blocker) - float(s21.min()),
     }
 
 

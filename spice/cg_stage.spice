@@ -9,20 +9,20 @@ XCG2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input device
-XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.88  $ gm near 35 mS at 3.1 mA, wide for gm/Id near 11
+XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=80 mult=80 ad=0.29 as=0.2983 pd=2.29 ps=2.355  $ 80 fingers at 1.9 mA set, S11 at ff_cold against NF at ss_hot
 
 * supply filter for L_D1
 * Without it, supply ripple at the bond resonance reaches M2's gate through
 * L_D1 and L_G, and the follower's current closes a loop through the bond
 * near 0.7 GHz (K fell to -10 at ff_cold).
-XRS1 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.5  $ three in parallel, 67 ohm, 0.2 V drop
-XRS2 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRS3 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRS1 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ three in parallel, 67 ohm, 0.2 V drop
+XRS2 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRS3 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XCS1 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ four units, 7.3 pF
 XCS2 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS3 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS4 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * low-pole capacitor of the dual-resonance load
-XCD1 cg_d vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 0.3 pF with L_D1 and M1's drain
+XCD1 cg_d vss sky130_fd_pr__cap_mim_m3_1 w=8.76 l=8.76  $ 0.16 pF, places the lower pole near 2.9 GHz with L_D1
 .ends cg_stage

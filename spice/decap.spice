@@ -6,53 +6,53 @@
 * The series resistors add up to about 8 ohm in series with 43 pF, which damps
 * the bond resonance with the bank near 0.7 GHz and the one with the bare
 * units near 1.5 GHz.
-XR1 vdd plate1 vss sky130_fd_pr__res_high_po_5p73 l=0.5  $ about 200 ohm, mostly contact heads
+XR1 vdd plate1 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ about 200 ohm, mostly contact heads
 XC1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, the generator's largest unit
-XR2 vdd plate2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR2 vdd plate2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC2 plate2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR3 vdd plate3 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR3 vdd plate3 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC3 plate3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR4 vdd plate4 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR4 vdd plate4 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC4 plate4 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR5 vdd plate5 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR5 vdd plate5 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC5 plate5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR6 vdd plate6 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR6 vdd plate6 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC6 plate6 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR7 vdd plate7 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR7 vdd plate7 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC7 plate7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR8 vdd plate8 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR8 vdd plate8 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC8 plate8 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR9 vdd plate9 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR9 vdd plate9 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC9 plate9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR10 vdd plate10 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR10 vdd plate10 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC10 plate10 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR11 vdd plate11 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR11 vdd plate11 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC11 plate11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR12 vdd plate12 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR12 vdd plate12 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC12 plate12 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR13 vdd plate13 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR13 vdd plate13 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC13 plate13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR14 vdd plate14 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR14 vdd plate14 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC14 plate14 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR15 vdd plate15 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR15 vdd plate15 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC15 plate15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR16 vdd plate16 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR16 vdd plate16 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC16 plate16 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR17 vdd plate17 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR17 vdd plate17 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC17 plate17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR18 vdd plate18 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR18 vdd plate18 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC18 plate18 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR19 vdd plate19 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR19 vdd plate19 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC19 plate19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR20 vdd plate20 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR20 vdd plate20 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC20 plate20 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR21 vdd plate21 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR21 vdd plate21 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC21 plate21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR22 vdd plate22 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR22 vdd plate22 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC22 plate22 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR23 vdd plate23 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR23 vdd plate23 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC23 plate23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR24 vdd plate24 vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XR24 vdd plate24 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC24 plate24 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bare units hold the supply below 3 ohm in the band

@@ -3,29 +3,30 @@
 .subckt follower fol_g rfout vb_fol vbn_fol vdd vss
 
 * AC coupling and gate bias
-XCF fol_g fg sky130_fd_pr__cap_mim_m3_1 w=22 l=44  $ 2 pF, ten times M4's gate
+XCF1 fol_g fg sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 2 pF in two units, many times M4's gate
+XCF2 fol_g fg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRF vb_fol fg vss sky130_fd_pr__res_high_po_0p35 l=18  $ 19 kohm, corner with C_F near 4 MHz
 
 * gate stopper
-XRG1 fg g4 vss sky130_fd_pr__res_high_po_5p73 l=1  $ 130 ohm, smaller values let the output go negative near 5 GHz at ff_cold
+XRG1 fg g4 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ 100 ohm, damps the negative input resistance of the follower
 
 * follower and sink
-XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=160 ad=46.4 as=46.98 pd=366.4 ps=370.98  $ gm near 70 mS at 6 mA
-XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=160 ad=46.4 as=46.98 pd=366.4 ps=370.98  $ long for a 2% mirror, Vdsat near 0.2 V
+XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=60 mult=60 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ narrow for little fol_g capacitance, 6.5 mA
+XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=160 mult=160 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ long for a 2% mirror, Vdsat near 0.2 V
 XCSINK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, holds the sink gate against drain feedthrough
 
 * drain filter
 * The follower's signal current would otherwise flow in the bond wire, and the
 * supply ripple returns to fol_g through R_D. That loop made the output port
 * negative near 0.6 GHz at ff_cold.
-XRFD1 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5  $ eight in parallel, 25 ohm, 0.15 V drop
-XRFD2 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRFD3 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRFD4 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRFD5 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRFD6 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRFD7 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XRFD8 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRFD1 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ eight in parallel, 25 ohm, 0.15 V drop
+XRFD2 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRFD3 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRFD4 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRFD5 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRFD6 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRFD7 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRFD8 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XCFD1 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ six units, 11 pF
 XCFD2 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFD3 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

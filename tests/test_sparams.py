@@ -86,6 +86,32 @@ def test_stability_worst_either_end(tmp_path, late):
     assert values["k_min"] == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.parametrize("falling", [False, True])
+def test_blocker_gain_against_band_minimum(tmp_path, falling):
+    # S21 falls or rises by 2 dB per GHz through 2.4 GHz and the band, so S21 at
+    # 2.4 GHz is 1.4 dB from the 3.1 GHz edge and 4.8 dB from the 4.8 GHz edge
+    slope = -2.0 if falling else 2.0
+    gain_db = 15 + slope * (FREQUENCY - 3.1e9) / 1e9
+    values = sparams.figures(sparams.network(write(tmp_path / "g.dat", two_port(0.1, 10 ** (gain_db / 20), 0.01, 0.1))))
+    assert values["s21_min_db"] == pytest.approx(15 - 3.4 if falling else 15, abs=1e-6)
+    assert values["s21_2g4_db"] == pytest.approx(4.8 if falling else -1.4, abs=1e-6)
+
+
+def test_blocker_gain_interpolated_between_points(tmp_path):
+    # Points at 2.39 and 2.41 GHz only, 12 and 18 dB on a flat 12 dB: 2.4 GHz reads 15 dB
+    frequency = np.arange(0.11e9, 15e9, 20e6)
+    gain_db = np.where(np.isclose(frequency, 2.41e9), 18.0, 12.0)
+    values = sparams.figures(sparams.network(write(tmp_path / "p.dat", two_port(0.1, 10 ** (gain_db / 20), 0.01, 0.1, frequency))),
+                             span=(0.11e9, 14.99e9))
+    assert values["s21_2g4_db"] == pytest.approx(3, abs=1e-6)
+
+
+def test_sweep_without_blocker_frequency(tmp_path):
+    network = two_port(0, 1, 1, 0, np.linspace(2.5e9, 15e9, 1251))
+    with pytest.raises(DataError, match="does not reach"):
+        sparams.figures(sparams.network(write(tmp_path / "n.dat", network)), span=(2.5e9, 15e9))
+
+
 def test_band_not_covered(tmp_path):
     network = two_port(0, 1, 1, 0, np.linspace(0.1e9, 4e9, 391))
     with pytest.raises(DataError, match="does not cover"):
