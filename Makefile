@@ -4,8 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/klarwideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise p1db supply function stages
+BLOCKS := cg_stage cascode_stage follower mirror_bank decap
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps pytest sim signoff test p1db-steps crossings clean
+.PHONY: all deps layout pytest sim signoff test p1db-steps crossings clean
 
 all: sim
 
@@ -13,13 +15,27 @@ all: sim
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+# Draw the core block by block, assemble it and extract it with merged fingers
+# Magic can end a failed script with status 0, so each step is judged by the
+# view that it must write.
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	@for script in $(BLOCKS) lna_core extract; do \
+		echo "== layout/$$script.tcl"; \
+		$(MAGIC) layout/$$script.tcl > build/layout/$$script.log 2>&1; \
+		view=build/layout/$$script.gds; \
+		[ $$script = extract ] && view=build/layout/lna_core.merged.spice; \
+		test -s $$view || { cat build/layout/$$script.log; echo "layout/$$script.tcl wrote no $$view"; exit 1; }; \
+		tail -n 1 build/layout/$$script.log; \
+	done
+
 pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 # Run every bench at the typical corner and print the results table
 # A missed row does not stop the loop, so the whole table is printed and the
 # missed rows are listed after it. A bench that gives no figure fails.
-sim: deps
+sim: deps layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
@@ -34,7 +50,7 @@ sim: deps
 	@! grep -h "not measured\|^ERROR\|error:" $(foreach bench,$(BENCHES),build/sim.$(bench).log)
 
 # Run the whole sign-off on each configuration; only PASS or OPEN is accepted
-signoff:
+signoff: layout
 	@mkdir -p build
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -78,7 +94,7 @@ p1db-steps: deps
 # Run sparam, p1db and supply at the six crossings, outside CI
 # The configuration is written from the sign-off one, with the crossings as its
 # corners, and only the spec check is run, so the verdict is PARTIAL.
-crossings: deps
+crossings: deps layout
 	@$(PYTHON) benches/crossings.py build/crossings/crossings.toml
 	@signoff run build/crossings/crossings.toml --only spec -v 2>&1 | tee build/crossings/crossings.log
 	@cp build/signoff/crossings/spec/table.md build/crossings/table.md 2>/dev/null || true

@@ -9,7 +9,7 @@ XCG2 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCG3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input device
-XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=80 mult=80 ad=0.29 as=0.2983 pd=2.29 ps=2.355  $ 80 fingers at 1.9 mA set, S11 at ff_cold against NF at ss_hot
+XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=94 mult=94 ad=0.29 as=0.2983 pd=2.29 ps=2.355  $ 94 fingers at 1.65 mA set, S11 at ff_cold against NF at ss_hot
 
 * supply filter for L_D1
 * Without it, supply ripple at the bond resonance reaches M2's gate through
@@ -24,5 +24,5 @@ XCS3 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS4 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * low-pole capacitor of the dual-resonance load
-XCD1 cg_d vss sky130_fd_pr__cap_mim_m3_1 w=8.76 l=8.76  $ 0.16 pF, places the lower pole near 2.9 GHz with L_D1
+XCD1 cg_d vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25  $ 0.14 pF, places the lower pole near 2.9 GHz with L_D1
 .ends cg_stage

@@ -13,20 +13,20 @@ ctb b vss 10f
 .subckt coils rfin cg_d cg_supply cs_in cs_d td_r fol_g vss
 
 * input resonance with the rfin node
-xls rfin vss vss coil l=6.6n  $ resonates the pad, M1's source and wiring near 4 GHz
+xls rfin vss vss coil l=8.54n  $ resonates the pad, M1's source and wiring near 4 GHz
 
 * dual-resonance load of the CG stage
-xld1 cg_supply cg_d vss coil l=5.5n  $ L_D1, parallel loss near 1.4 kohm keeps the load noise low
-xlg cg_d cs_in vss coil l=8.5n  $ L_G, series branch into C_C and M2's gate
+xld1 cg_supply cg_d vss coil l=5.36n  $ L_D1, parallel loss near 1.35 kohm keeps the load noise low
+xlg cg_d cs_in vss coil l=11.17n  $ L_G, series branch into C_C and M2's gate
 
 * asymmetric T-coil from the cascode drain (cs_d, the tap)
 * L_A runs from td_r to the tap and L_B from the tap to fol_g, wound in the
 * same sense, so k is positive for current flowing from td_r to fol_g.
-lta td_r ta_mid 0.8n  $ L_A, short half toward R_D
-rta ta_mid cs_d {2.51327e10*0.8n/10}
-ltb cs_d tb_mid 3.7n  $ L_B, series half into the follower's gate node
-rtb tb_mid fol_g {2.51327e10*3.7n/10}
-kt lta ltb 0.38  $ positive, series-aiding from td_r to fol_g
+lta td_r ta_mid 2.25n  $ L_A, short half toward R_D
+rta ta_mid cs_d {2.51327e10*2.25n/10}
+ltb cs_d tb_mid 1.72n  $ L_B, series half into the follower's gate node
+rtb tb_mid fol_g {2.51327e10*1.72n/10}
+kt lta ltb 0.40  $ positive, series-aiding from td_r to fol_g
 cta_r td_r vss 10f
 cta_tap cs_d vss 10f
 ctb_g fol_g vss 10f

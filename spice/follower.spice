@@ -11,7 +11,7 @@ XRF vb_fol fg vss sky130_fd_pr__res_high_po_0p35 l=18  $ 19 kohm, corner with C_
 XRG1 fg g4 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ 100 ohm, damps the negative input resistance of the follower
 
 * follower and sink
-XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=60 mult=60 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ narrow for little fol_g capacitance, 6.5 mA
+XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=60 mult=60 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ narrow for little fol_g capacitance, 8 mA
 XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=160 mult=160 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ long for a 2% mirror, Vdsat near 0.2 V
 XCSINK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, holds the sink gate against drain feedthrough
 

@@ -1,17 +1,14 @@
-* Estimated wire loads of the schematic core
+* Estimated wire loads outside the core
 
-* Each RF net carries about 15 fF of routing. The MIM model has no bottom
-* plate, so the plates that face a signal net are added here at about 1% of
-* their capacitance: C_C on cs_in, C_F on fol_g and C_OUT on rfout.
-.subckt wires rfin rfout cg_d cs_in cs_d td_r fol_g vss
-crfin rfin vss 15f
-crfout rfout vss 15f
-ccg_d cg_d vss 15f
-ccs_in cs_in vss 15f
-ccs_d cs_d vss 15f
+* The core's own wiring and MIM bottom plates come from its extraction. These
+* are the routes from its pins to the coils and pads, about 10 fF each.
+.subckt wires rfin rfout cg_d cg_supply cs_in cs_d td_r fol_g vss
+crfin rfin vss 10f
+crfout rfout vss 10f
+ccg_d cg_d vss 10f
+ccg_supply cg_supply vss 10f
+ccs_in cs_in vss 10f
+ccs_d cs_d vss 10f
 ctd_r td_r vss 10f
-cfol_g fol_g vss 15f
-cplate_cc cs_in vss 20f
-cplate_cf fol_g vss 20f
-cplate_cout rfout vss 50f
+cfol_g fol_g vss 10f
 .ends wires

@@ -1,0 +1,424 @@
+# Common-gate input stage
+
+set block cg_stage
+
+# Set device sizes
+set m1_w 2.0
+set m1_l 0.15
+set m1_nf 94
+set rg_l 20.0
+set cg_size 30.0
+set cg_units 3
+set cs_size 30.0
+set cs_units 4
+set cd_size 8.25
+set cd_units 1
+# At l = 0.5 um the 5p73 generator draws a 0.34 um body, which Magic flags
+# as P+ poly.1a. Every l from 0.51 um up is clean.
+set rs_l 0.51
+set rs_units 3
+
+# Set floorplan rules
+set margin 1.5
+set rail_w 4.0
+set unit_gap 1.5
+set gap_a 5.0
+set gap_b 5.5
+set bar_w 3.0
+set stub_max 8.0
+set riser_w 6.0
+set plate_ext 3.4
+
+# Paint in microns on the 5 nm grid
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return [format "%.3fum" [grid $value]]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {kind x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    sky130::${kind}_draw
+}
+
+# Stack vias from metal low to metal high inside one box
+proc stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        via [lindex {- via1 via2 via3 via4} $level] $x1 $y1 $x2 $y2
+    }
+}
+
+# Measure boxes given as x1 y1 x2 y2
+proc width {box} { return [expr {[lindex $box 2] - [lindex $box 0]}] }
+proc height {box} { return [expr {[lindex $box 3] - [lindex $box 1]}] }
+proc center_x {box} { return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] }
+proc center_y {box} { return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] }
+
+proc shifted {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc label_pin {name layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    puts [format "Port %-10s %s  %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
+}
+
+# Draw one generator device as its own cell
+set units [dict create]
+
+proc unit {name device params} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+}
+
+# Find the bounding box of one layer of a unit cell inside a window, in um
+proc extent {name layer {window {-500 -500 500 500}}} {
+    load $name
+    set_box {*}$window
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return [lmap value $found {expr {$value * 0.005}}]
+}
+
+proc cell_box {name} {
+    load $name
+    select top cell
+    set found [box values]
+    select clear
+    return [lmap value $found {expr {$value * 0.005}}]
+}
+
+# Record the shapes that the wiring needs from each kind of unit
+proc mim_unit {name w {l ""}} {
+    global units
+    if {$l eq ""} { set l $w }
+    unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]
+    set mim [extent $name mimcap]
+    dict set units $name [dict create bbox [cell_box $name] mim $mim \
+        plate [extent $name m4 $mim] strip [extent $name m4 [list [lindex $mim 2] -500 500 500]]]
+}
+
+proc res_unit {name device length} {
+    global units
+    unit $name $device [list l $length guard 0]
+    dict set units $name [dict create bbox [cell_box $name] \
+        top [extent $name m1 {-500 0 500 500}] bottom [extent $name m1 {-500 -500 500 0}]]
+}
+
+proc mos_unit {name device params diff_contact tap_contact} {
+    global units
+    unit $name $device [dict merge {guard 1 viagt 80 viagb 80 viagl 80 viagr 80} $params]
+    set ring [extent $name $tap_contact]
+    set ring_top [list -500 [expr {[lindex $ring 3] - 0.17}] 500 [lindex $ring 3]]
+    dict set units $name [dict create bbox [cell_box $name] columns [extent $name $diff_contact] \
+        gate [extent $name pc {-500 0 500 500}] ring $ring ring_m1 [extent $name m1 $ring_top] \
+        nf [dict get $params nf] w [dict get $params w]]
+}
+
+proc unit_w {name} { global units; return [width [dict get $units $name bbox]] }
+proc unit_h {name} { global units; return [height [dict get $units $name bbox]] }
+proc ring_w {name} { global units; return [expr {[width [dict get $units $name ring]] - 0.17}] }
+proc ring_h {name} { global units; return [height [dict get $units $name ring]] }
+
+# Place a unit with its bounding box lower-left corner at x y, and return its shapes
+proc place {name x y} {
+    global units
+    set info [dict get $units $name]
+    lassign [dict get $info bbox] box_x1 box_y1
+    set dx [grid [expr {$x - $box_x1}]]
+    set dy [grid [expr {$y - $box_y1}]]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um $dx] [um $dy]
+    set placed [dict create origin [list $dx $dy]]
+    foreach key {bbox mim plate strip top bottom} {
+        if {[dict exists $info $key]} {
+            dict set placed $key [shifted [dict get $info $key] $dx $dy]
+        }
+    }
+    return $placed
+}
+
+# Place a MOS unit by its guard ring, with the left ring center line at x and the row center at y
+proc place_mos {name x y} {
+    global units
+    set info [dict get $units $name]
+    lassign [dict get $info bbox] box_x1 box_y1
+    set cx [grid [expr {$x - [lindex [dict get $info ring] 0] - 0.085}]]
+    place $name [expr {$cx + $box_x1}] [expr {$y + $box_y1}]
+    return $cx
+}
+
+# Strap an RF MOS row
+# Columns of parity up_parity go to the upper metal3 plate and the others to
+# the lower one. The gate bars run inside the guard ring and join outside it on
+# gate_side (l or r). With l under 0.26 um the generator contacts each finger at
+# one end only, alternating, so both bars are needed.
+proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
+    global units
+    set info [dict get $units $name]
+    set nf [dict get $info nf]
+    set half [expr {[dict get $info w] / 2.0}]
+    lassign [dict get $info columns] column_x1 - column_x2 -
+    set x0 [expr {$cx + $column_x1 + 0.085}]
+    set xn [expr {$cx + $column_x2 - 0.085}]
+    set pitch [expr {($xn - $x0) / $nf}]
+    lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set ring_l [expr {$cx + $ring_x1 + 0.085}]
+    set ring_r [expr {$cx + $ring_x2 - 0.085}]
+
+    # Drop vias on the diffusion columns
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {($i % 2) == $up_parity} {
+            via via1 [expr {$x - 0.13}] [expr {$cy + 0.15}] [expr {$x + 0.13}] [expr {$cy + $half - 0.15}]
+        } else {
+            via via1 [expr {$x - 0.13}] [expr {$cy - $half + 0.15}] [expr {$x + 0.13}] [expr {$cy - 0.15}]
+        }
+    }
+
+    # Collect the columns on metal2 bars and lift them to the plates
+    rect m2 [expr {$x0 - 0.18}] [expr {$cy + 0.10}] [expr {$xn + 0.18}] [expr {$cy + $half - 0.10}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$cy - $half + 0.10}] [expr {$xn + 0.18}] [expr {$cy - 0.10}]
+    via via2 $x0 [expr {$cy + 0.225}] $xn [expr {$cy + $half - 0.20}]
+    via via2 $x0 [expr {$cy - $half + 0.20}] $xn [expr {$cy - 0.225}]
+    rect m3 [expr {$x0 - 0.2}] [expr {$cy + 0.2}] [expr {$xn + 0.2}] [expr {$cy + $up_ext}]
+    rect m3 [expr {$x0 - 0.2}] [expr {$cy - $down_ext}] [expr {$xn + 0.2}] [expr {$cy - 0.2}]
+
+    # Strap the gate contacts at both ends of the fingers
+    lassign [dict get $info gate] - gate_y1 - -
+    set gate_low [expr {$gate_y1 - 0.03}]
+    set pad_x1 [expr {$x0 + $pitch / 2.0 - 0.13}]
+    set pad_x2 [expr {$xn - $pitch / 2.0 + 0.13}]
+    if {$gate_side eq "r"} {
+        set join_x1 [expr {$ring_r + 0.6}]
+        set join_x2 [expr {$ring_r + 1.6}]
+        set bar_x1 $pad_x1
+        set bar_x2 $join_x2
+    } else {
+        set join_x1 [expr {$ring_l - 1.6}]
+        set join_x2 [expr {$ring_l - 0.6}]
+        set bar_x1 $join_x1
+        set bar_x2 $pad_x2
+    }
+    foreach sign {1 -1} {
+        set y1 [expr {$cy + $sign * $gate_low}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.31)}]
+        rect m1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        set y1 [expr {$cy + $sign * ($gate_low + 0.025)}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.285)}]
+        via via1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        set y1 [expr {$cy + $sign * ($gate_low - 0.025)}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.335)}]
+        rect m2 $bar_x1 [expr {min($y1, $y2)}] $bar_x2 [expr {max($y1, $y2)}]
+    }
+    set gate_high [expr {$gate_low + 0.335}]
+    rect m2 $join_x1 [expr {$cy - $gate_high}] $join_x2 [expr {$cy + $gate_high}]
+
+    lassign [dict get $info ring_m1] tie_x1 - tie_x2 -
+    return [dict create x0 $x0 xn $xn ring_l $ring_l ring_r $ring_r \
+        tie_x1 [expr {$cx + $tie_x1}] tie_x2 [expr {$cx + $tie_x2}] \
+        ring_b [expr {$cy + $ring_y1 + 0.085}] ring_t [expr {$cy + $ring_y2 - 0.085}] \
+        join_x1 $join_x1 join_x2 $join_x2 join_y1 [expr {$cy - $gate_high}] join_y2 [expr {$cy + $gate_high}]]
+}
+
+# Generate the units
+mim_unit ${block}_cg $cg_size
+mim_unit ${block}_cs $cs_size
+mim_unit ${block}_cd $cd_size
+res_unit ${block}_rg sky130_fd_pr__res_high_po_0p69 $rg_l
+res_unit ${block}_rs sky130_fd_pr__res_high_po_5p73 $rs_l
+mos_unit ${block}_m1 sky130_fd_pr__nfet_01v8 [list w $m1_w l $m1_l nf $m1_nf] ndc psc
+puts "Units generated"
+
+load $block -silent
+
+# Place a row of MIM units with their tops at y_top, and return the placed shapes
+proc mim_row {name count x y_top} {
+    global unit_gap
+    set placed {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend placed [place $name $x [expr {$y_top - [unit_h $name]}]]
+        set x [expr {$x + [unit_w $name] + $unit_gap}]
+    }
+    return $placed
+}
+
+# Connect placed top plates to a metal4 bar above them, and return the span of the stubs
+proc plate_stubs {placed bar_y2} {
+    global stub_max
+    set stub_xs {}
+    foreach entry $placed {
+        set plate [dict get $entry plate]
+        set half [expr {min($stub_max, [width $plate]) / 2.0}]
+        set cx [center_x $plate]
+        rect m4 [expr {$cx - $half}] [expr {[lindex $plate 3] - 1.0}] [expr {$cx + $half}] $bar_y2
+        lappend stub_xs [expr {$cx - $half}] [expr {$cx + $half}]
+    }
+    return [list [tcl::mathfunc::min {*}$stub_xs] [tcl::mathfunc::max {*}$stub_xs]]
+}
+
+# Place the supply filter capacitors in the lower row
+set row1_y1 [expr {$rail_w + 1.0}]
+set row1_y2 [expr {$row1_y1 + [unit_h ${block}_cs]}]
+set cs_placed [mim_row ${block}_cs $cs_units $margin $row1_y2]
+set row1_x2 [expr {$margin + $cs_units * [unit_w ${block}_cs] + ($cs_units - 1) * $unit_gap}]
+
+# Place the drain capacitor and the gate bypass capacitors in the upper row
+set row2_y1 [expr {$row1_y2 + $gap_a}]
+set row2_y2 [expr {$row2_y1 + [unit_h ${block}_cg]}]
+set cd_placed [mim_row ${block}_cd $cd_units $margin $row2_y2]
+set cg_x1 [expr {$margin + $cd_units * ([unit_w ${block}_cd] + $unit_gap)}]
+set cg_placed [mim_row ${block}_cg $cg_units $cg_x1 $row2_y2]
+set row2_x2 [expr {$cg_x1 + $cg_units * [unit_w ${block}_cg] + ($cg_units - 1) * $unit_gap}]
+
+# Place the gate resistor beside the upper row
+set rg_x1 [expr {$row2_x2 + $unit_gap}]
+set rg_placed [place ${block}_rg $rg_x1 [expr {$row2_y2 - 1.0 - [unit_h ${block}_rg]}]]
+set rg_cx [center_x [dict get $rg_placed bbox]]
+
+# Reserve the supply riser at the right
+set supply_x1 [expr {max($rg_x1 + [unit_w ${block}_rg] + 2.0, $row1_x2 - $riser_w)}]
+set supply_x2 [expr {$supply_x1 + $riser_w}]
+set block_w [expr {max($row1_x2, $supply_x2) + $margin}]
+
+# Place the input device above the upper row
+set m1_y [grid [expr {$row2_y2 + $gap_b + $plate_ext}]]
+set m1_cx [place_mos ${block}_m1 [expr {$margin + 3.0 + 0.085}] $m1_y]
+
+# Place the supply resistors above the supply riser
+set rs_w [unit_w ${block}_rs]
+set rs_h [unit_h ${block}_rs]
+set rs_y1 [expr {$m1_y - $rs_h / 2.0}]
+set x [expr {$supply_x2 - $rs_units * $rs_w - ($rs_units - 1) * $unit_gap}]
+set rs_placed {}
+for {set k 0} {$k < $rs_units} {incr k} {
+    lappend rs_placed [place ${block}_rs $x $rs_y1]
+    set x [expr {$x + $rs_w + $unit_gap}]
+}
+set top_y [expr {max($m1_y + $plate_ext, $rs_y1 + $rs_h) + 1.5}]
+set block_h [expr {$top_y + $rail_w}]
+puts "Devices placed"
+
+# Strap the input device with rfin above and cg_d below
+set m1_straps [mos_straps ${block}_m1 $m1_cx $m1_y 1 r $plate_ext $plate_ext]
+dict with m1_straps {}
+
+# Lift the source plate to metal4
+set plate_y2 [expr {$m1_y + $plate_ext}]
+via via3 $x0 [expr {$m1_y + 0.45}] $xn [expr {$plate_y2 - 0.2}]
+rect m4 [expr {$x0 - 0.2}] [expr {$m1_y + 0.35}] [expr {$xn + 0.2}] $plate_y2
+
+# Lift the drain plate to the drain capacitor and riser
+set plate_y1 [expr {$m1_y - $plate_ext}]
+set drain_x1 [expr {$ring_r + 2.6}]
+set drain_x2 [expr {$drain_x1 + $riser_w}]
+via via3 $x0 [expr {$plate_y1 + 0.2}] $xn [expr {$m1_y - 0.45}]
+set cd_plate [dict get [lindex $cd_placed 0] plate]
+set cd_half [expr {min($stub_max, [width $cd_plate]) / 2.0}]
+rect m4 [expr {min($x0 - 0.2, [center_x $cd_plate] - $cd_half)}] $plate_y1 $drain_x2 [expr {$m1_y - 0.35}]
+foreach entry $cd_placed {
+    set plate [dict get $entry plate]
+    rect m4 [expr {[center_x $plate] - $cd_half}] [expr {[lindex $plate 3] - 1.0}] \
+        [expr {[center_x $plate] + $cd_half}] $plate_y1
+}
+
+# Tie the guard ring to the ground sheet
+rect m1 [expr {$ring_l - 2.6}] [expr {$m1_y - 0.8}] $ring_l [expr {$m1_y + 0.8}]
+stack [expr {$ring_l - 2.3}] [expr {$m1_y - 0.6}] [expr {$ring_l - 0.6}] [expr {$m1_y + 0.6}] 1 3
+rect m3 [expr {$ring_l - 2.4}] $row2_y2 [expr {$ring_l - 0.5}] [expr {$m1_y + 0.7}]
+
+# Collect g1 in the upper gap
+# The vias stay 1.4 um above the bypass capacitors to keep capm.11 clear.
+set g1_bar_y1 [expr {$row2_y2 + 0.6}]
+set g1_bar_y2 [expr {$g1_bar_y1 + $bar_w}]
+lassign [plate_stubs $cg_placed $g1_bar_y2] g1_x1 g1_x2
+rect m2 $join_x1 [expr {$g1_bar_y1 + 0.85}] $join_x2 $join_y1
+stack $join_x1 [expr {$g1_bar_y1 + 0.9}] $join_x2 [expr {$g1_bar_y2 - 0.3}] 2 4
+lassign [dict get $rg_placed top] pad_x1 pad_y1 pad_x2 pad_y2
+rect m1 $pad_x1 $pad_y1 $pad_x2 [expr {$g1_bar_y2 - 0.3}]
+stack [expr {$rg_cx - 0.2}] [expr {$g1_bar_y1 + 0.9}] [expr {$rg_cx + 0.2}] [expr {$g1_bar_y2 - 0.3}] 1 4
+rect m4 [expr {min($g1_x1, $join_x1 - 0.5)}] $g1_bar_y1 [expr {$rg_cx + 0.6}] $g1_bar_y2
+
+# Route vbn_cg from the gate resistor to the bottom edge
+lassign [dict get $rg_placed bottom] pad_x1 pad_y1 pad_x2 pad_y2
+via via1 [expr {$rg_cx - 0.2}] [expr {$pad_y1 + 0.05}] [expr {$rg_cx + 0.2}] [expr {$pad_y2 - 0.05}]
+set bias_x1 [expr {$rg_cx - 0.5}]
+set bias_x2 [expr {$rg_cx + 0.5}]
+rect m2 $bias_x1 0 $bias_x2 [expr {$pad_y2 - 0.05}]
+
+# Collect cg_supply on a bar in the lower gap
+set supply_bar_y1 [expr {$row1_y2 + 0.6}]
+set supply_bar_y2 [expr {$supply_bar_y1 + $bar_w}]
+lassign [plate_stubs $cs_placed $supply_bar_y2] stub_x1 stub_x2
+rect m4 $stub_x1 $supply_bar_y1 $supply_x2 $supply_bar_y2
+
+# Connect the supply resistors to the supply riser and the vdd rail
+foreach entry $rs_placed {
+    lassign [dict get $entry bottom] pad_x1 pad_y1 pad_x2 pad_y2
+    stack [expr {$pad_x1 + 0.1}] [expr {$pad_y1 + 0.1}] [expr {$pad_x2 - 0.1}] [expr {$pad_y2 - 0.1}] 1 4
+    lassign [dict get $entry top] pad_x1 pad_y1 pad_x2 pad_y2
+    via via1 [expr {$pad_x1 + 0.1}] [expr {$pad_y1 + 0.1}] [expr {$pad_x2 - 0.1}] [expr {$pad_y2 - 0.1}]
+    rect m2 [expr {$pad_x1 + 0.05}] [expr {$pad_y1 + 0.05}] [expr {$pad_x2 - 0.05}] $top_y
+}
+lassign [dict get [lindex $rs_placed 0] bottom] pad_x1 pad_y1 - pad_y2
+rect m4 $pad_x1 $pad_y1 $supply_x2 $pad_y2
+
+# Run the risers to the top edge
+set rfin_x1 [expr {($x0 + $xn - $riser_w) / 2.0}]
+set rfin_x2 [expr {$rfin_x1 + $riser_w}]
+rect m4 $rfin_x1 $plate_y2 $rfin_x2 $block_h
+rect m4 $drain_x1 $plate_y1 $drain_x2 $block_h
+rect m4 $supply_x1 $supply_bar_y1 $supply_x2 $block_h
+
+# Draw the rails and the ground sheet under the capacitors
+rect m3 0 0 $block_w $row2_y2
+rect m2 0 $top_y $block_w $block_h
+puts "Wiring drawn"
+
+# Label the ports
+set edge [expr {$block_h - 1.0}]
+label_pin rfin m4 $rfin_x1 $edge $rfin_x2 $block_h
+label_pin cg_d m4 $drain_x1 $edge $drain_x2 $block_h
+label_pin cg_supply m4 $supply_x1 $edge $supply_x2 $block_h
+label_pin vbn_cg m2 $bias_x1 0 $bias_x2 1.0
+label_pin vdd m2 0 $top_y $block_w $block_h
+label_pin vss m3 0 0 $block_w $rail_w
+
+# Check and write
+select top cell
+drc check
+drc catchup
+puts "Magic DRC errors: [drc list count total]"
+puts [format "Bounding box: 0 0 %.3f %.3f um" $block_w $block_h]
+
+file mkdir build/layout
+set home [pwd]
+cd build/layout
+foreach name [dict keys $units] {
+    load $name
+    save $name
+}
+load $block
+save $block
+gds write $block.gds
+cd $home
+puts "Wrote build/layout/$block.mag and build/layout/$block.gds"
+quit -noprompt
