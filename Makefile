@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db supply function stages
 BLOCKS := cg_stage cascode_stage follower mirror_bank decap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps layout pytest sim signoff test p1db-steps crossings clean
+.PHONY: all deps layout layout-png pytest sim signoff test p1db-steps crossings clean
 
 all: sim
 
@@ -28,6 +28,11 @@ layout:
 		test -s $$view || { cat build/layout/$$script.log; echo "layout/$$script.tcl wrote no $$view"; exit 1; }; \
 		tail -n 1 build/layout/$$script.log; \
 	done
+
+# Draw the core's picture for the documents with KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: layout
+	@$(PYTHON_EXE) doc/plot_layout.py
 
 pytest: deps
 	$(PYTHON) -m pytest -v tests
@@ -71,9 +76,8 @@ test: pytest signoff
 # The record run for the step-length check, outside CI: IP1dB must move less
 # than 0.2 dB between the two.
 STEPS_DIR := build/p1db_steps
-CELLS := spice/lna_core.spice spice/cg_stage.spice spice/cascode_stage.spice spice/follower.spice \
-	spice/mirror_bank.spice spice/decap.spice spice/bias_ref.spice
-p1db-steps: deps
+CELLS := build/layout/lna_core.merged.spice spice/bias_ref.spice
+p1db-steps: deps layout
 	@for length in short long; do \
 		mkdir -p $(STEPS_DIR)/$$length; \
 		printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(STEPS_DIR)/$$length/.spiceinit; \

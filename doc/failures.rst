@@ -1,19 +1,19 @@
 Design failures and checks
 ==========================
 
-Each entry gives a failure met while the first cut was designed, its cause and its fix. Every figure is from the schematic (transistors with estimated wire loads and lumped coils); no layout exists yet. Figures not marked otherwise come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23. Figures marked as lab runs come from copies of the committed benches run by hand outside CI, often with an ideal bias in place of the mirror bank, and are not reproduced by a make target.
+Each entry gives a failure met while the design was made, its cause and its fix. The sections Circuit and Benches cover the first cut, whose figures are from the schematic (transistors with estimated wire loads and lumped coils) and come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23 unless marked otherwise. The sections Flat response and Drawn core cover the second step, in which the response was made flat and the core was drawn, and say for each figure whether it comes from the schematic or the extracted core. Figures marked as lab runs come from copies of the committed netlists and benches run by hand outside CI, and are not reproduced by a make target.
 
 Circuit
 -------
 
 Supply loop through L_D1
-   The S-parameter bench at ff_cold gave K = -10.4 near 0.7 GHz, with S22 above 0 dB. A lab run with the bond wire shorted gave K above 16, and a lab run with L_D1 fed from a filtered node gave K above 17. Supply ripple at the bond resonance reached M2's gate through L_D1 and L_G, and the follower's current closed the loop through the bond. L_D1 now returns to ``cg_supply``, which is fed from vdd through 67 ohm and held by 7.3 pF.
+   The S-parameter bench at ff_cold gave K = -10.4 near 0.7 GHz, with S22 above 0 dB. A lab run with the bond wire shorted gave K above 16, and a lab run with L_D1 fed from a filtered node gave K above 17. Supply ripple at the bond resonance reached M2's gate through L_D1 and L_G, and the follower's current closed the loop through the bond. L_D1 now returns to ``cg_supply``, which is fed from vdd through 34 ohm and held by 7.3 pF.
 
 Supply loop through the follower's drain
-   After M2 was doubled, the same bench at ff_cold gave K = -6.4 near 0.6 GHz. The follower's signal current flowed in the bond wire, and the ripple came back to fol_g through R_D. M4's drain is now fed through 25 ohm and held by 11 pF, and K is 8.4 at ff_cold.
+   After M2 was doubled, the same bench at ff_cold gave K = -6.4 near 0.6 GHz. The follower's signal current flowed in the bond wire, and the ripple came back to fol_g through R_D. M4's drain is now fed through 13 ohm and held by 11 pF, and K is 8.4 at ff_cold.
 
 Bare decoupling units
-   With 16 damped units (8 ohm in all) and 4 bare units, a lab run gave K below 0 near 1 GHz at the cold corners. With every unit damped, the supply was too soft in the band and K fell below 1 near 5 GHz. The bank is now 24 damped units (about 8 ohm in series with 43 pF) and 6 bare units (11 pF).
+   With 16 damped units (6 ohm in all) and 4 bare units, a lab run gave K below 0 near 1 GHz at the cold corners. With every unit damped, the supply was too soft in the band and K fell below 1 near 5 GHz. The bank is now 24 damped units (about 4 ohm in series with 43 pF) and 6 bare units (11 pF).
 
 Follower gate stopper too small
    With a 43 ohm gate stopper, a lab run at ff_cold gave S22 above 0 dB and K = -0.36 near 5.1 GHz. The follower showed a negative output resistance to its inductive gate network. The stopper is now 130 ohm.
@@ -25,7 +25,7 @@ Compression at ss_cold
    When L_G was raised to 13 nH for flatness, IP1dB fell to -27.8 dBm at ss_cold. A lab run that followed the tone through the stages showed the loss at M2: its gate swing reached 0.17 V against an overdrive near 0.10 V at ss_cold, where the reference current is lowest. M2 and M3 are now 160 um at 5 mA, L_G is 9 nH, which lowers the step-up into M2's gate, and the cascode level holds M2's drain near 0.55 V. IP1dB is now -23.8 dBm at ss_cold.
 
 Weak R_D switch
-   The first pfet across the R_D extension was 40 um wide. The pfet's high threshold left it near 100 ohm on, so R_D was 130 ohm instead of 65 ohm, and fol_g sat at 0.79 V at ss_hot, with M3 close to triode. The pfet is now 200 um (about 18 ohm on), and fol_g sits at 0.99 V at ss_hot.
+   The first pfet across the R_D extension was 40 um wide. The pfet's high threshold left it near 100 ohm on, so R_D was 130 ohm instead of 65 ohm, and fol_g sat at 0.79 V at ss_hot, with M3 close to triode. The pfet became 200 um (about 18 ohm on), and fol_g sat at 0.99 V at ss_hot. The switch and the extension were later removed (Flat response, Low-power R_D extension against the T-coil).
 
 T-coil bandwidth
    The stage bench reports the -1 dB frequency of the gain from M2's gate through the cascode, T-coil and follower into 50 ohm. It is 3.79 GHz at tt and 3.68 GHz at ss_hot, below the 4.8 GHz band edge, so the project's own row output_bandwidth stays on the pending list. The T-coil adds about 4.4 dB of gain near the low band edge over plain R_D (lab run with both halves at 0.1 nH), and the in-band flatness comes from the upper pole of the CG load. The fol_g node carries about 250 fF and the tap about 150 fF, against an R_D near 100 ohm. Three attempts were made and recorded, all as lab runs:
@@ -34,7 +34,7 @@ T-coil bandwidth
    2. A random and local search over L_A, L_B, k, C_B, R_D and the width of M3 reached 6.4 GHz at tt in high gain (L_A 1.46 nH, L_B 0.29 nH, k 0.4, C_B near 0.15 pF, R_D near 80 ohm, M3 at 80 um). With the CG load unchanged, the in-band spread of S21 grew to 6 dB, and LP S21 fell to 5.6 dB at ss_cold.
    3. A joint search of the CG load and the T-coil, holding margins on S21 in both modes, S11, compression and K, ended with LP S21 at 6.3 dB, S11 at -8.0 dB at ff_cold and the -1 dB frequency at 4.3 GHz, worse than the committed circuit on the binding rows.
 
-   The switched R_D sets a T-coil termination that differs by nearly three between the modes, so a T-coil tuned for high gain loses bandwidth and gain in low power. The next step is to lower the fol_g capacitance (a smaller follower device) before retuning.
+   The switched R_D sets a T-coil termination that differs by nearly three between the modes, so a T-coil tuned for high gain loses bandwidth and gain in low power. The entry Slow output path below gives the fix.
 
 Benches
 -------
@@ -52,4 +52,52 @@ No pi in hsa mode
    ngspice in the kit's compatibility mode has no ``pi`` in expressions, so the coil model writes 2 pi 4 GHz as 2.51327e10.
 
 Compression step length
-   ``make p1db-steps`` reruns the compression bench at tt with every step twice as long (12 ns, tone measured from 10 to 12 ns). On 2026-12-23 it gave -21.643 dBm for 6 ns steps and -21.450 dBm for 12 ns steps, a move of 0.19 dB, just inside the 0.2 dB bound.
+   ``make p1db-steps`` reruns the compression bench at tt with every step twice as long (12 ns, tone measured from 10 to 12 ns). On the first cut's schematic it gave -21.643 dBm for 6 ns steps and -21.450 dBm for 12 ns steps, a move of 0.19 dB. On 2026-12-23 it was run again on the drawn core's merged extraction and gave -20.629 dBm and -20.545 dBm, a move of 0.08 dB, inside the 0.2 dB bound.
+
+Flat response
+-------------
+
+Split fingers at the slow corners
+   Written as single fingers (``w=2 m=N mult=N``), as the extraction draws them, the first cut's LP S21 fell from 6.60 to 6.23 dB at ss_cold and from 6.68 to 6.48 dB at ss_hot (``signoff sim`` at each corner). The kit's corner shift of the threshold grows as the finger width falls, so the 2 um fingers are slower than a 160 um device at ss. Every transistor is now written in this form, and the response below was designed in it.
+
+Slow output path
+   With the 320 um follower the fol_g node carried about 250 fF, and the gain from cs_in through the cascode, T-coil and follower fell 1 dB by 3.8 GHz at tt. A lab run with 60 fingers (120 um) in place of 160 raised that gain by 4.5 dB at 4 GHz and moved its droop above the band, because the follower's input capacitance fell. M4 is now 60 fingers at 8 mA, with a 100 ohm gate stopper, and row output_bandwidth is met at every corner.
+
+Low-power R_D extension against the T-coil
+   Once the follower was narrowed, the switched extension of R_D (100 to 270 ohm) lowered the low-power gain at 4.8 GHz instead of raising it, because it detuned the T-coil, and it kept the low-power gain high at 2.4 GHz. A lab run with the extension shorted gave 1.2 dB more in-band LP S21 and 3 dB less S21 at 2.4 GHz at ss. The extension, its 100-finger pfet and the hg_n port of the cascode stage were removed, so R_D is the same in both modes.
+
+Resonant gain outside the band
+   After the two changes above, a lab run of the schematic gave 20.6 to 27.0 dB in band in high gain at ss_hot, highest near 4.7 GHz, with S21 at 2.4 GHz 5.7 dB above the in-band minimum. Lowering R_D raised the peaks further, because R_D damps the T-coil. The T-coil is now a damped band-pass centred in the valley between the CG load's two poles (L_A 2.25 nH, L_B 1.72 nH, k 0.40, R_D 64 ohm), the poles sit just outside the band (about 2.85 and 5.4 GHz at tt on the extracted core), and M2 runs at 3.3 mA in 31 fingers. Row s21_2g4 is met at every corner and crossing.
+
+Noise figure against match
+   In a common-gate input the noise figure falls as gm1 rises, while S11 rises once 1/gm1 drops well below 50 ohm. gm1 is highest at ff_cold and lowest at ss_hot, so the two rows meet at the M1 current. Lab runs of the schematic with the extracted capacitance of each RF node added gave NF 4.86, 4.78 and 4.70 dB at ss_hot against S11 of -7.99, -7.75 and -7.53 dB at ff_cold for 1.6, 1.7 and 1.8 mA of set current. A series resistor at M1's source, tried to raise the input resistance, cost more noise than the extra current saved. M1 is 94 fingers at 13 mirror units in high gain (2.1 mA measured at tt), with L_S at 8.54 nH and the replica's source resistor at 47 times L_S's loss.
+
+Compression at the fast, cold, high-resistance crossing
+   On the extracted core with the follower at 7.3 mA, IP1dB was -24.39 dBm at ff, 1.98 V, -40 C, res and cap high (lab run). More sink current (80 units, 8.0 mA set) and a higher follower level (62 kohm) raised it to -23.73 dBm there (``make crossings``) and to -22.81 dBm at ss_cold, because the output swing of the follower sets the compression point.
+
+Drawn core
+----------
+
+Resistors at l = 0.5 um
+   The decap, the CG supply filter and the follower's drain filter failed Magic's rule P+ poly.1a on every resistor (35 in the core). The generator draws a body 0.16 um shorter than l, and 0.34 um is below the 0.35 um minimum. These resistors are now l = 0.51 um.
+
+C_F wider than a generator unit
+   C_F was written as one 22 by 44 um MIM, beyond the generator's 30 um limit. It is now two 22 by 22 um units in parallel.
+
+Drain filter row over the gate stopper
+   After M4 shrank to 60 fingers, the follower's drain-filter row, centred on M4, ran over the gate stopper and the fg wire, so DRC failed on contacts and LVS joined the filter to fg. The row now starts past the gate stopper, and a met3 bar joins the bottom ends of all eight resistors to M4's drain straps.
+
+Extraction against the schematic
+   The first extraction of the drawn core lost 3 to 5 dB against the schematic it was drawn from (LP S21 9.7 dB on the schematic and 4.0 dB extracted at ss_hot, lab run) and raised NF at ss_hot from 4.5 to 5.3 dB. Removing one group of extracted capacitors at a time in a lab copy showed no single cause: every RF node had gained 10 to 50 fF, which lowered each resonator's impedance and moved the CG load's poles down. The largest single lever was C_C's bottom plate on M2's gate, so C_C is now one 1 pF unit. The sizes were then set again on the schematic with the extracted capacitance of each RF node added, the core was drawn again, and the coils were set last on the extracted core.
+
+Extracted core too slow for CI
+   The core as Magic extracts it has about 760 single fingers, and the compression bench on it had not finished after 10 minutes at tt (lab run). ``layout/extract.tcl`` now extracts the same layout with parallel fingers of equal size merged, and gives each merged device ``mult`` equal to its finger count, so that mismatch sees the area of all the fingers. Every bench of ``signoff/klarwideband.toml`` runs on that netlist. ``signoff/lna_core.toml`` simulates Magic's own extraction of every finger in its function row, so both netlists are simulated in CI.
+
+Start-up fault after the rewrite
+   The planted start-up fault's patch no longer applied once the start-up sense device was written as single fingers, because the patch's context line had changed, and the faults check failed with a patch error. The patch now carries the current context.
+
+Ring figure read as a missing unit prefix
+   On the narrower follower the function bench gave a ring of 0.026 mV, and the sign-off took so small a figure against a 1 mV limit as a missing unit prefix and did not judge it. The bench now lists ``ring_mv`` under ``as_printed``, since the figure is printed in mV.
+
+Resistor values in the comments
+   The first cut's comments gave about 200 ohm for a 5.73 um wide res_high_po of l = 0.5 um, and the sums built on it (67 ohm for the CG supply filter, 25 ohm for the follower's drain filter, 8 ohm for the decoupling). An operating point of one such resistor in ngspice at tt gives 102 ohm, so the comments and the entries above now give 34, 13 and 4 ohm. The circuit was not changed by this.

@@ -3,10 +3,10 @@
 .subckt decap vdd vss
 
 * damped units
-* The series resistors add up to about 8 ohm in series with 43 pF, which damps
+* The series resistors add up to about 4 ohm in series with 43 pF, which damps
 * the bond resonance with the bank near 0.7 GHz and the one with the bare
 * units near 1.5 GHz.
-XR1 vdd plate1 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ about 200 ohm, mostly contact heads
+XR1 vdd plate1 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ about 100 ohm, mostly contact heads
 XC1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, the generator's largest unit
 XR2 vdd plate2 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC2 plate2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

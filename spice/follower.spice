@@ -12,14 +12,14 @@ XRG1 fg g4 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ 100 ohm, damps the negat
 
 * follower and sink
 XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=60 mult=60 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ narrow for little fol_g capacitance, 8 mA
-XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=160 mult=160 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ long for a 2% mirror, Vdsat near 0.2 V
+XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=160 mult=160 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ long for a 2% mirror
 XCSINK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, holds the sink gate against drain feedthrough
 
 * drain filter
 * The follower's signal current would otherwise flow in the bond wire, and the
 * supply ripple returns to fol_g through R_D. That loop made the output port
 * negative near 0.6 GHz at ff_cold.
-XRFD1 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ eight in parallel, 25 ohm, 0.15 V drop
+XRFD1 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ eight in parallel, 13 ohm, 0.1 V drop
 XRFD2 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XRFD3 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XRFD4 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51

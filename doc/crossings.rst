@@ -1,0 +1,103 @@
+Crossings of the specification's ranges
+=======================================
+
+The four sign-off corners do not hold every combination of process, supply, temperature and passives that the specification's ranges allow. ``make crossings`` runs the benches ``sparam`` (both modes), ``p1db`` and ``supply`` at six more combinations, outside CI. It writes ``build/crossings/crossings.toml`` from ``signoff/klarwideband.toml`` and its locked limits, with the crossings as the only corners, and runs ``signoff run`` on it with the spec check alone, so its verdict reads PARTIAL. Rows that hold only at the typical corner (power, mismatch) and stretch rows are left out.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ff_1v62_85c_low
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_1v62_85c_high
+     - ff
+     - 1.62
+     - 85
+     - high
+   * - ss_1v98_m40c_high
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - ss_1v62_m40c_low
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - ff_1v98_m40c_high
+     - ff
+     - 1.98
+     - -40
+     - high
+   * - ss_1v62_85c_low
+     - ss
+     - 1.62
+     - 85
+     - low
+
+Both records below are from 2026-12-23. The first was run on the schematic before the core was drawn (M1 at 80 fingers, M2 at 48, C_C 2 pF, and the estimated wire loads of the whole core), the second on the drawn core as it is now, extracted with merged fingers, with the schematic of ``bias_ref``. No row was missed at any crossing in either run, so no crossing needed a configuration of its own.
+
+.. list-table:: Worst value of each row over the six crossings
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic before drawing
+     - Extracted core
+   * - s21_hg (dB)
+     - at least 10
+     - 17.11 at ss_1v62_85c_low
+     - 17.39 at ss_1v62_85c_low
+   * - s11 (dB)
+     - at most -7
+     - -9.15 at ff_1v98_m40c_high
+     - -9.61 at ff_1v98_m40c_high
+   * - s21_lp (dB)
+     - at least 6
+     - 9.69 at ff_1v62_85c_high
+     - 10.98 at ff_1v62_85c_high
+   * - lp_current
+     - at most 0.40
+     - 0.380 at ff_1v98_m40c_high
+     - 0.363 at ff_1v98_m40c_high
+   * - k_min
+     - above 1
+     - 40.7 at ff_1v62_85c_low
+     - 38.7 at ff_1v62_85c_low
+   * - delta_max
+     - below 1
+     - 0.646 at ff_1v98_m40c_high
+     - 0.592 at ss_1v62_85c_low
+   * - ip1db (dBm)
+     - at least -25
+     - -22.93 at ff_1v98_m40c_high
+     - -23.73 at ff_1v98_m40c_high
+   * - startup (mA)
+     - at least 4
+     - 9.36 at ss_1v98_m40c_high
+     - 10.73 at ff_1v98_m40c_high
+   * - startup_off (%)
+     - at most 1
+     - below 1e-11
+     - below 1e-11
+   * - hg_return (%)
+     - within 2
+     - below 0.001
+     - 0
+   * - lp_hold (%)
+     - within 5
+     - below 0.001
+     - below 0.001
+   * - s21_2g4 (dB)
+     - at most 0
+     - -2.66 at ff_1v62_85c_high
+     - -1.11 at ff_1v62_85c_high
+
+Every margin that the drawn core is held to (1 dB on S21, S11 and IP1dB) is met at the crossings. The thinnest is IP1dB at ff, 1.98 V, -40 C with resistors and capacitors high, where the gain is highest and the follower's output swing sets the compression point.

@@ -3,10 +3,10 @@
 klarwideband is a low-noise amplifier macro for the 3.1 to 4.8 GHz band of an ultra-wideband receiver, on SKY130. A common-gate input stage with a dual-resonance drain load matches the 50 ohm input across the band, a cascode stage with an asymmetric T-coil load gives the gain, and a source follower drives the 50 ohm output. A self-biased beta multiplier feeds a mirror bank that the pin `hg` switches between a high-gain and a low-power bias.
 
 ```
-                 cg_supply (RC from vdd)                      vdd -- R_D ext (shorted in HG)
-                     |                                                |
-                    L_D1                                             R_D
-                     |                                                |
+                 cg_supply (RC from vdd)                           vdd
+                     |                                              |
+                    L_D1                                           R_D
+                     |                                              |
  rfin --+-- M1 ------+-- cg_d -- L_G -- cs_in -- C_C --+-- M2, M3 --+ cs_d    td_r
         |  (CG)      |                                 |            |  |       |
        L_S          C_D1                            R_BIAS          |  +- L_A -+
@@ -17,10 +17,10 @@ klarwideband is a low-noise amplifier macro for the 3.1 to 4.8 GHz band of an ul
                                                                     |                              |
                                                                     |                             M5 (sink)
  bias_ref (weak-inversion beta multiplier, start-up) -- iref --> mirror_bank <-- hg
-     levels: vbn_cg (M1), vbn_cs (M2), vb_cas (M3), vb_fol (M4 gate), vbn_fol (M5), hg_n (R_D switch)
+     levels: vbn_cg (M1), vbn_cs (M2), vb_cas (M3), vb_fol (M4 gate), vbn_fol (M5)
 ```
 
-The coils are lumped models with a Q of 10 at 4 GHz and lie outside the core. Their values and the sense of the T-coil's coupling are given beside each element in `spice/coils.spice`.
+The CG load has two poles, set by L_D1 with C_D1 and by the series branch L_G into C_C and M2's gate. They sit just outside the band, near 2.85 and 5.4 GHz at tt. The T-coil is damped by R_D into a band-pass centred between them, so that it fills the valley of the CG load. L_A runs from R_D (td_r) to the cascode drain (cs_d, the tap) and L_B from the tap to fol_g, with L_A larger than L_B and a positive coupling of 0.40, and C_B bridges td_r and fol_g. R_D is the same 64 ohm in both modes. The coils are lumped models with a Q of 10 at 4 GHz and lie outside the core. Their values and the sense of the T-coil's coupling are given beside each element in `spice/coils.spice`.
 
 ## Pins
 
@@ -32,66 +32,112 @@ The coils are lumped models with a Q of 10 at 4 GHz and lie outside the core. Th
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
+The drawn core `lna_core` has the pins rfin, rfout, hg, iref, cg_d, cg_supply, cs_in, cs_d, td_r, fol_g, vdd and vss. Every coil terminal and rfout is a met5 pin on its top edge, so that the lumped coils connect to the extracted core as they do to the schematic.
+
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads and lumped coils), made by `signoff run signoff/klarwideband.toml` on 2026-12-23. The core is not drawn yet, so no figure comes from an extracted layout. Corners: tt is 1.8 V and 27 C; ss_hot is 1.62 V, 85 C with resistors and capacitors high; ss_cold is 1.62 V, -40 C, high; ff_cold is 1.98 V, -40 C, low.
+Every figure below comes from `signoff run signoff/klarwideband.toml` on 2026-12-23. It simulates the drawn core from its extraction (capacitance only, parallel fingers merged), together with the schematic of `bias_ref`, which is not drawn, the lumped coils and estimated loads for the routes outside the core. The sign-off labels these rows "on the schematic" because `bias_ref` is a schematic. Corners: tt is 1.8 V and 27 C; ss_hot is 1.62 V, 85 C with resistors and capacitors high; ss_cold is 1.62 V, -40 C, high; ff_cold is 1.98 V, -40 C, low.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 min, 3.1 to 4.8 GHz, high gain (dB) | at least 10 | 19.31 | 17.15 | 18.13 | 21.67 |
-| S21 min, low power (dB) | at least 6 | 8.85 | 6.68 | 6.60 | 11.49 |
-| S11 max, high gain (dB) | at most -7 | -9.85 | -11.90 | -10.86 | -7.70 |
-| S11 max, low power (dB) | at most -7 | -19.12 | -16.96 | -18.20 | -13.35 |
-| Noise figure max, high gain (dB) | at most 5.0 | 3.36 | 4.36 | 2.95 | 2.41 |
-| Rollett K min, 0.1 to 15 GHz, high gain / low power | above 1 | 19.8 / 139 | 43.7 / 272 | 37.1 / 283 | 8.35 / 63.1 |
-| abs(delta) max, high gain / low power | below 1 | 0.64 / 0.59 | 0.62 / 0.57 | 0.63 / 0.57 | 0.67 / 0.62 |
-| Input 1 dB compression at 4 GHz (dBm) | at least -25 | -21.64 | -20.97 | -23.81 | -23.33 |
-| Low-power over high-gain supply current | at most 0.40 | 0.370 | 0.369 | 0.370 | 0.370 |
-| High-gain supply current after the ramp (mA) | at least 4 | 14.54 | 14.29 | 10.67 | 14.78 |
-| Ring 15 to 20 ns after a kick, worst mode (mV) | at most 1 | 0.151 | 0.157 | 0.168 | 0.133 |
-| 4 GHz tone gain in a transient (dB) | at least 10 | 20.03 | 18.01 | 19.43 | 22.36 |
+| S21 min, 3.1 to 4.8 GHz, high gain (dB) | at least 10 | 19.84 | 16.42 | 18.62 | 23.07 |
+| S21 min, low power (dB) | at least 6 | 13.13 | 9.66 | 10.31 | 17.19 |
+| S11 max, high gain (dB) | at most -7 | -11.33 | -14.30 | -13.43 | -8.47 |
+| S11 max, low power (dB) | at most -7 | -15.97 | -19.40 | -18.95 | -11.14 |
+| Noise figure max, high gain (dB) | at most 5.0 | 3.36 | 4.65 | 3.03 | 2.34 |
+| S21 at 2.4 GHz over the in-band minimum, high gain / low power (dB) | at most 0 | -3.71 / -2.97 | -1.84 / -1.08 | -2.15 / -1.16 | -5.69 / -5.11 |
+| Rollett K min, 0.1 to 15 GHz, high gain / low power | above 1 | 60.6 / 97.9 | 107 / 129 | 92.5 / 124 | 26.7 / 83.7 |
+| abs(delta) max, high gain / low power | below 1 | 0.58 / 0.56 | 0.55 / 0.62 | 0.56 / 0.61 | 0.61 / 0.57 |
+| Input 1 dB compression at 4 GHz (dBm) | at least -25 | -20.63 | -19.97 | -22.81 | -22.74 |
+| Low-power over high-gain supply current | at most 0.40 | 0.356 | 0.357 | 0.356 | 0.359 |
+| High-gain supply current after the ramp (mA) | at least 4 | 13.56 | 12.86 | 9.62 | 14.15 |
+| Ring 15 to 20 ns after a kick, worst mode (mV) | at most 1 | 0.033 | 0.034 | 0.044 | 0.025 |
+| 4 GHz tone gain in a transient (dB) | at least 10 | 20.15 | 16.70 | 19.13 | 23.43 |
+| -1 dB frequency of the output stages, high gain (GHz) | at least 4.8 | 5.41 | 5.11 | 5.20 | 5.73 |
 
-At tt the supply power in high gain is 26.2 mW (limit 32 mW), and the start-up branch carries below 1e-12 % of the reference current 9 us after the ramp at every corner. Across 30 fixed-seed mismatch samples at tt, the high-gain supply current stays within -5.3 % and +7.5 % of its typical value (limit 15 %). The noise figure at tt is 3.36 dB, which meets the 3.5 dB stretch goal. Half the in-band spread of S21 at tt is 2.1 dB, which misses the 1 dB stretch goal.
+At tt the supply power in high gain is 24.4 mW (limit 32 mW), and the start-up branch carries below 1e-12 % of the reference current 9 us after the ramp at every corner. Across 30 fixed-seed mismatch samples at tt, the high-gain supply current stays within -4.45 % and +4.75 % of its typical value (limit 15 %). The noise figure at tt is 3.36 dB, which meets the 3.5 dB stretch goal. Half the in-band spread of S21 at tt is 1.29 dB, which misses the 1 dB stretch goal. `signoff run signoff/lna_core.toml` on the same day found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the layout to the schematic, and gave a 4 GHz tone gain of 16.8 dB at tt in a transient with Magic's extraction of every finger (at least 10 dB at every corner).
 
-The figures that are not met yet are listed in `signoff/pending`, which CI prints. The behavioural model and its row model_s21, the drawn core, and two of the planted faults are not built yet, and the project's own row output_bandwidth is missed.
+The figure that the design holds closest to its limit is the noise figure at ss_hot (0.35 dB of margin), and the next is S11 at ff_cold (1.47 dB). In a common-gate input both follow gm1, which is highest at ff_cold and lowest at ss_hot. The six crossings of the specification's ranges that no corner holds meet every row on the extracted core, with IP1dB at -23.73 dBm as their thinnest margin (`doc/crossings.rst`).
+
+The S21 curve has a peak on each side of the band, near 2.85 and 5.4 GHz, which a lab run of the sparam deck on the same netlists puts 1.5 dB above the in-band maximum at tt and 1.3 dB at ff_cold. Between the band edges the gain spreads over 2.6 dB at tt, and S21 at 2.4 GHz stays below the in-band minimum at every corner and crossing.
+
+### Currents
+
+| Stage | Budget (mA) | High gain at tt (mA) | Low power at tt (mA) | Reason for the excess |
+|---|---|---|---|---|
+| CG input, M1 | about 2 | 2.09 | 1.41 | none |
+| Cascode, M2 and M3 | about 2.5 | 3.34 | 1.70 | the noise of M2, 15 % of the output noise at ss_hot |
+| Follower and bias | about 4.3 | 8.14 | 1.71 | compression at the output, which the follower's swing sets, at ff, 1.98 V, -40 C with resistors high |
+| Total | about 8.8 (16 mW) | 13.56 (24.4 mW) | 4.83 | |
+
+The CG and cascode currents are read from the L_D1 and L_A branches, and the follower's with the bias as the rest of the supply current.
+
+The figures that are not met yet are listed in `signoff/pending`, which CI prints: the behavioural model, its bench and its row model_s21, and the planted fault that must move a figure of the model.
 
 ## Set-up and use
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 On a fresh machine, two commands do all the set-up and the work:
 
 ```
-make sim        # installs the Python packages, runs every bench at tt and prints the results table
-.ci/run         # installs the Python packages, runs pytest and the whole sign-off
+make sim        # installs the Python packages, draws and extracts the core, runs every bench at tt and prints the results table
+.ci/run         # installs the Python packages and any missing layout tools, runs pytest and the whole sign-off
 ```
 
-`make test` is the test command that `.ci/run` calls. It installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest), runs the unit tests of the measurement code, then runs `signoff run` on each configuration in `signoff/`, and fails unless the verdict is PASS or OPEN.
+`make sim` lists the rows that are missed at tt after the table and fails only when a bench gives no figure. `make test` is the test command that `.ci/run` calls. It runs the unit tests of the measurement code, draws the core (`make layout`), then runs `signoff run` on each configuration in `signoff/`, and fails unless the verdict is PASS or OPEN. On a clean clone with an empty HOME, `.ci/run` took WALL_TIME.
+
+Other targets, run outside CI with recorded results:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make layout` | draws the five blocks, assembles `lna_core` and writes its merged extraction into `build/layout/` | |
+| `make crossings` | runs `sparam`, `p1db` and `supply` at six crossings of the specification's ranges | `doc/crossings.rst` |
+| `make p1db-steps` | reruns the compression bench at tt with every step twice as long | Design failures and checks, Compression step length |
+| `make layout-png` | draws `doc/lna_core_layout.png` from the core's GDS with KLayout's Python module | |
+
+## The drawn core
+
+`lna_core` is drawn by one Magic Tcl script a block under `layout/` (`cg_stage`, `cascode_stage`, `follower`, `mirror_bank`, `decap`) and `layout/lna_core.tcl`, which places them and wires them with explicit wires. Every device comes from the kit's generators, and every size and unit count is a variable at the top of its script. The signal path runs left to right along the top of the core, the mirror bank sits below it and the decoupling array on the right, in 701 by 271 um.
+
+![Drawn core](doc/lna_core_layout.png)
+
+The mirror bank's PMOS master and legs are unit fingers of two interdigitated rows with dummies at both ends, and its NMOS replicas are in groups with their own dummies. M1 and M4 with M5 have substrate guard rings. Every multi-finger transistor is written in the netlists as `w=<finger> m=<fingers> mult=<fingers>`, because the kit's corner shift of the threshold depends on the finger width and the extraction gives single fingers.
+
+`signoff/lna_core.toml` (kind analog) checks DRC and LVS, extracts every finger and runs the function bench on that netlist. `signoff/klarwideband.toml` gives the core's layout and the project's own extraction, `build/layout/lna_core.merged.spice` from `layout/extract.tcl`, in which parallel fingers of equal size are merged and keep `mult`. On it the sparam deck took 0.6 s at tt against 3.4 s on every finger, and the compression bench about a minute against more than ten (lab runs). The sign-off accepts that netlist only when it matches the schematic and holds at least half of Magic's capacitance.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: `cg_stage`, `cascode_stage`, `follower`, `mirror_bank`, `decap`, `lna_core`, `bias_ref`, `coils`, `wires`, and the top `lna` |
-| `benches/` | one ngspice deck a bench: `sparam`, `noise`, `p1db`, `supply`, `function`, `stages`, all sharing `environment.spice` |
+| `layout/` | one Magic Tcl script a drawn block, `lna_core.tcl` that assembles the core, and `extract.tcl` for the merged extraction |
+| `benches/` | one ngspice deck a bench: `sparam`, `noise`, `p1db`, `supply`, `function`, `stages`, all sharing `environment.spice`, and `crossings.py`, which writes the crossing configuration |
 | `model/` | measurement code run after the benches: the S-parameter reduction, the noise figure and the compression point |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `tests/` | unit tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design review table and the record of design failures |
+| `doc/` | the design review table, the record of design failures, the crossings record and the core's picture with its script |
 
 ## Testbenches
 
-Every bench feeds vdd through a 1 nH, 0.5 ohm bond model, puts 100 fF of pad capacitance on rfin and rfout, drives `hg` through 1 kohm and uses 50 ohm ports. The parameter `hg` (default 1) selects the mode.
+Every bench feeds vdd through a 1 nH, 0.5 ohm bond model, puts 100 fF of pad capacitance on rfin and rfout, drives `hg` through 1 kohm and uses 50 ohm ports. The parameter `hg` (default 1) selects the mode. Benches read only the core's ports and the elements outside it, because the extracted core renames its devices and flattens its inner nets.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| sparam | S-parameters from 0.1 to 15 GHz | s21_min_db, s11_max_db, k_min, delta_max, s21_flat_db |
+| sparam | S-parameters from 0.1 to 15 GHz | s21_min_db, s11_max_db, k_min, delta_max, s21_flat_db, s21_2g4_db |
 | noise | `.noise` from 3.1 to 4.8 GHz with a noiseless source, and the largest contributors at 4 GHz | nf_max_db |
 | p1db | 4 GHz tone from -40 to -8 dBm in 1 dB steps, each a 6 ns transient from the operating point | ip1db_dbm |
-| supply | 10 us ramp from 0 V, hg falls at 25 us and rises at 45 us, and the high-gain sample rerun with the mismatch switch off | idd_hg_ma, power_hg_mw, lp_current_ratio, startup_pct, idd_hg_dev_pct, hg_return_pct, lp_hold_pct |
+| supply | 10 us ramp from 0 V, hg falls at 25 us and rises at 45 us, and the high-gain sample rerun with the mismatch switch off; prints the stage currents from the coil branches | idd_hg_ma, power_hg_mw, lp_current_ratio, startup_pct, idd_hg_dev_pct, hg_return_pct, lp_hold_pct |
 | function | 50 ps kick at rfin and a 50 mV supply step, then a -40 dBm tone at 4 GHz | ring_mv, gain_db |
-| stages | AC gain of each stage at 3.1, 4.0 and 4.8 GHz, and the -1 dB frequency of the cascode, T-coil and follower from M2's gate | output_f1db_ghz |
+| stages | AC gain from rfin to cs_in, through the cascode and T-coil, and through the follower, at 2.4, 3.1, 4.0 and 4.8 GHz in both modes, and the -1 dB frequency of the output stages from cs_in | output_f1db_ghz |
 
 The noise source and load are noiseless, and the noise factor is computed as 1 + v_in^2 / (4 k 290 K 50 ohm) from the input-referred noise. The source's temperature therefore plays no part, and the figure holds the standard definition at every corner.
 
-Besides the locked rows, the configuration holds three rows of its own. The high-gain current after hg has fallen and risen again must lie within 2 % of the first high-gain sample, and the low-power current after the mode edge must lie within 5 % of the same circuit started with hg held low. Together they catch a bias that dies on a mode change. The third row asks the cascode, T-coil and follower to hold their gain within 1 dB up to 4.8 GHz. It is not met yet (3.68 GHz at ss_hot) and stands on the pending list.
+Besides the locked rows, the configuration holds four rows of its own. The high-gain current after hg has fallen and risen again must lie within 2 % of the first high-gain sample, and the low-power current after the mode edge must lie within 5 % of the same circuit started with hg held low. Together they catch a bias that dies on a mode change. The output stages from cs_in into 50 ohm must hold their gain to within 1 dB of its 3.1 GHz value up to 4.8 GHz in high gain, and S21 at 2.4 GHz must not exceed the lowest S21 in the band in either mode, so that a 2.4 GHz blocker gets no more gain than the signal.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/startup_pullup.patch` | the start-up pull-up drawn at a default size | row startup_off at every corner |
+| `tests/faults/fol_g_jumper.patch` | the met4 jumper between the two fol_g ports of the core left out | LVS in `signoff/lna_core.toml` |
