@@ -1,0 +1,214 @@
+# Drawing procedures of the signal-path stages
+
+# Sourced by cg_stage.tcl, cascode_stage.tcl and follower.tcl after their sizes.
+
+# Paint in microns on the 5 nm grid
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc um {value} {
+    return [format "%.3fum" [grid $value]]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {kind x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    sky130::${kind}_draw
+}
+
+# Stack vias from metal low to metal high inside one box
+proc stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        via [lindex {- via1 via2 via3 via4} $level] $x1 $y1 $x2 $y2
+    }
+}
+
+# Measure boxes given as x1 y1 x2 y2
+proc width {box} { return [expr {[lindex $box 2] - [lindex $box 0]}] }
+proc height {box} { return [expr {[lindex $box 3] - [lindex $box 1]}] }
+proc center_x {box} { return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] }
+proc center_y {box} { return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] }
+
+proc shifted {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc label_pin {name layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    puts [format "Port %-10s %s  %.3f %.3f %.3f %.3f" $name $layer $x1 $y1 $x2 $y2]
+}
+
+# Draw one generator device as its own cell
+set units [dict create]
+
+proc unit {name device params} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+}
+
+# Find the bounding box of one layer of a unit cell inside a window, in um
+proc extent {name layer {window {-500 -500 500 500}}} {
+    load $name
+    set_box {*}$window
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return [lmap value $found {expr {$value * 0.005}}]
+}
+
+proc cell_box {name} {
+    load $name
+    select top cell
+    set found [box values]
+    select clear
+    return [lmap value $found {expr {$value * 0.005}}]
+}
+
+# Record the shapes that the wiring needs from each kind of unit
+proc mim_unit {name w {l ""}} {
+    global units
+    if {$l eq ""} { set l $w }
+    unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]
+    set mim [extent $name mimcap]
+    dict set units $name [dict create bbox [cell_box $name] mim $mim \
+        plate [extent $name m4 $mim] strip [extent $name m4 [list [lindex $mim 2] -500 500 500]]]
+}
+
+proc res_unit {name device length} {
+    global units
+    unit $name $device [list l $length guard 0]
+    dict set units $name [dict create bbox [cell_box $name] \
+        top [extent $name m1 {-500 0 500 500}] bottom [extent $name m1 {-500 -500 500 0}]]
+}
+
+proc mos_unit {name device params diff_contact tap_contact} {
+    global units
+    unit $name $device [dict merge {guard 1 viagt 80 viagb 80 viagl 80 viagr 80} $params]
+    set ring [extent $name $tap_contact]
+    set ring_top [list -500 [expr {[lindex $ring 3] - 0.17}] 500 [lindex $ring 3]]
+    dict set units $name [dict create bbox [cell_box $name] columns [extent $name $diff_contact] \
+        gate [extent $name pc {-500 0 500 500}] ring $ring ring_m1 [extent $name m1 $ring_top] \
+        nf [dict get $params nf] w [dict get $params w]]
+}
+
+proc unit_w {name} { global units; return [width [dict get $units $name bbox]] }
+proc unit_h {name} { global units; return [height [dict get $units $name bbox]] }
+proc ring_w {name} { global units; return [expr {[width [dict get $units $name ring]] - 0.17}] }
+proc ring_h {name} { global units; return [height [dict get $units $name ring]] }
+
+# Place a unit with its bounding box lower-left corner at x y, and return its shapes
+proc place {name x y} {
+    global units
+    set info [dict get $units $name]
+    lassign [dict get $info bbox] box_x1 box_y1
+    set dx [grid [expr {$x - $box_x1}]]
+    set dy [grid [expr {$y - $box_y1}]]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um $dx] [um $dy]
+    set placed [dict create origin [list $dx $dy]]
+    foreach key {bbox mim plate strip top bottom} {
+        if {[dict exists $info $key]} {
+            dict set placed $key [shifted [dict get $info $key] $dx $dy]
+        }
+    }
+    return $placed
+}
+
+# Place a MOS unit by its guard ring, with the left ring center line at x and the row center at y
+proc place_mos {name x y} {
+    global units
+    set info [dict get $units $name]
+    lassign [dict get $info bbox] box_x1 box_y1
+    set cx [grid [expr {$x - [lindex [dict get $info ring] 0] - 0.085}]]
+    place $name [expr {$cx + $box_x1}] [expr {$y + $box_y1}]
+    return $cx
+}
+
+# Strap an RF MOS row
+# Columns of parity up_parity go to the upper metal3 plate and the others to
+# the lower one. The gate bars run inside the guard ring and join outside it on
+# gate_side (l or r). With l under 0.26 um the generator contacts each finger at
+# one end only, alternating, so both bars are needed.
+proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
+    global units
+    set info [dict get $units $name]
+    set nf [dict get $info nf]
+    set half [expr {[dict get $info w] / 2.0}]
+    lassign [dict get $info columns] column_x1 - column_x2 -
+    set x0 [expr {$cx + $column_x1 + 0.085}]
+    set xn [expr {$cx + $column_x2 - 0.085}]
+    set pitch [expr {($xn - $x0) / $nf}]
+    lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set ring_l [expr {$cx + $ring_x1 + 0.085}]
+    set ring_r [expr {$cx + $ring_x2 - 0.085}]
+
+    # Drop vias on the diffusion columns
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {($i % 2) == $up_parity} {
+            via via1 [expr {$x - 0.13}] [expr {$cy + 0.15}] [expr {$x + 0.13}] [expr {$cy + $half - 0.15}]
+        } else {
+            via via1 [expr {$x - 0.13}] [expr {$cy - $half + 0.15}] [expr {$x + 0.13}] [expr {$cy - 0.15}]
+        }
+    }
+
+    # Collect the columns on metal2 bars and lift them to the plates
+    rect m2 [expr {$x0 - 0.18}] [expr {$cy + 0.10}] [expr {$xn + 0.18}] [expr {$cy + $half - 0.10}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$cy - $half + 0.10}] [expr {$xn + 0.18}] [expr {$cy - 0.10}]
+    via via2 $x0 [expr {$cy + 0.225}] $xn [expr {$cy + $half - 0.20}]
+    via via2 $x0 [expr {$cy - $half + 0.20}] $xn [expr {$cy - 0.225}]
+    rect m3 [expr {$x0 - 0.2}] [expr {$cy + 0.2}] [expr {$xn + 0.2}] [expr {$cy + $up_ext}]
+    rect m3 [expr {$x0 - 0.2}] [expr {$cy - $down_ext}] [expr {$xn + 0.2}] [expr {$cy - 0.2}]
+
+    # Strap the gate contacts at both ends of the fingers
+    lassign [dict get $info gate] - gate_y1 - -
+    set gate_low [expr {$gate_y1 - 0.03}]
+    set pad_x1 [expr {$x0 + $pitch / 2.0 - 0.13}]
+    set pad_x2 [expr {$xn - $pitch / 2.0 + 0.13}]
+    if {$gate_side eq "r"} {
+        set join_x1 [expr {$ring_r + 0.6}]
+        set join_x2 [expr {$ring_r + 1.6}]
+        set bar_x1 $pad_x1
+        set bar_x2 $join_x2
+    } else {
+        set join_x1 [expr {$ring_l - 1.6}]
+        set join_x2 [expr {$ring_l - 0.6}]
+        set bar_x1 $join_x1
+        set bar_x2 $pad_x2
+    }
+    foreach sign {1 -1} {
+        set y1 [expr {$cy + $sign * $gate_low}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.31)}]
+        rect m1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        set y1 [expr {$cy + $sign * ($gate_low + 0.025)}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.285)}]
+        via via1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        set y1 [expr {$cy + $sign * ($gate_low - 0.025)}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.335)}]
+        rect m2 $bar_x1 [expr {min($y1, $y2)}] $bar_x2 [expr {max($y1, $y2)}]
+    }
+    set gate_high [expr {$gate_low + 0.335}]
+    rect m2 $join_x1 [expr {$cy - $gate_high}] $join_x2 [expr {$cy + $gate_high}]
+
+    lassign [dict get $info ring_m1] tie_x1 - tie_x2 -
+    return [dict create x0 $x0 xn $xn ring_l $ring_l ring_r $ring_r \
+        tie_x1 [expr {$cx + $tie_x1}] tie_x2 [expr {$cx + $tie_x2}] \
+        ring_b [expr {$cy + $ring_y1 + 0.085}] ring_t [expr {$cy + $ring_y2 - 0.085}] \
+        join_x1 $join_x1 join_x2 $join_x2 join_y1 [expr {$cy - $gate_high}] join_y2 [expr {$cy + $gate_high}]]
+}
+
