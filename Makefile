@@ -47,7 +47,7 @@ sim: deps layout
 		signoff sim $(CONFIG) $$bench --corner tt > build/sim.$$bench.log 2>&1; \
 		cat build/sim.$$bench.log; \
 	done
-	@echo "== results at tt (schematic)"
+	@echo "== results at tt (extracted core with the schematic of bias_ref)"
 	@head -n 2 build/signoff/klarwideband.sim.sparam/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/klarwideband.sim.$$bench/spec/table.md; done
 	@echo "== rows missed at tt"
