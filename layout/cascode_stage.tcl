@@ -286,22 +286,5 @@ label_pin vdd m2 0 $top_y $block_w $block_h
 label_pin vss m2 0 0 $block_w $rail_w
 
 # Check and write
-select top cell
-drc check
-drc catchup
-puts "Magic DRC errors: [drc list count total]"
-puts [format "Bounding box: 0 0 %.3f %.3f um" $block_w $block_h]
-
-file mkdir build/layout
-set home [pwd]
-cd build/layout
-foreach name [dict keys $units] {
-    load $name
-    save $name
-}
-load $block
-save $block
-gds write $block.gds
-cd $home
-puts "Wrote build/layout/$block.mag and build/layout/$block.gds"
+write_block
 quit -noprompt

@@ -212,3 +212,24 @@ proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
         join_x1 $join_x1 join_x2 $join_x2 join_y1 [expr {$cy - $gate_high}] join_y2 [expr {$cy + $gate_high}]]
 }
 
+# Check the block and write it with its unit cells
+proc write_block {} {
+    global units block block_w block_h
+    select top cell
+    drc check
+    drc catchup
+    puts "Magic DRC errors: [drc list count total]"
+    puts [format "Bounding box: 0 0 %.3f %.3f um" $block_w $block_h]
+    file mkdir build/layout
+    set home [pwd]
+    cd build/layout
+    foreach name [dict keys $units] {
+        load $name
+        save $name
+    }
+    load $block
+    save $block
+    gds write $block.gds
+    cd $home
+    puts "Wrote build/layout/$block.mag and build/layout/$block.gds"
+}
