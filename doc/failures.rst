@@ -67,7 +67,7 @@ Low-power R_D extension against the T-coil
    Once the follower was narrowed, the switched extension of R_D (100 to 270 ohm) lowered the low-power gain at 4.8 GHz instead of raising it, because it detuned the T-coil, and it kept the low-power gain high at 2.4 GHz. A lab run with the extension shorted gave 1.2 dB more in-band LP S21 and 3 dB less S21 at 2.4 GHz at ss. The extension, its 100-finger pfet and the hg_n port of the cascode stage were removed, so R_D is the same in both modes.
 
 Resonant gain outside the band
-   After the two changes above, a lab run of the schematic gave 20.6 to 27.0 dB in band in high gain at ss_hot, highest near 4.7 GHz, with S21 at 2.4 GHz 5.7 dB above the in-band minimum. Lowering R_D raised the peaks further, because R_D damps the T-coil. The T-coil is now a damped band-pass centred in the valley between the CG load's two poles (L_A 2.25 nH, L_B 1.72 nH, k 0.40, R_D 64 ohm), the poles sit just outside the band (about 2.85 and 5.4 GHz at tt on the extracted core), and M2 runs at 3.3 mA in 31 fingers. Row s21_2g4 is met at every corner and crossing.
+   After the two changes above, a lab run of the schematic gave 20.6 to 27.0 dB in band in high gain at ss_hot, highest near 4.7 GHz, with S21 at 2.4 GHz 5.7 dB above the in-band minimum. Lowering R_D raised the peaks further, because R_D damps the T-coil. The T-coil is now a damped band-pass centred in the valley between the CG load's two poles (L_A 2.25 nH, L_B 1.72 nH, k 0.40, R_D 64 ohm), the poles sit just outside the band (about 2.85 and 5.4 GHz at tt on the extracted core, lab run of the sparam deck), and M2 runs at 3.3 mA in 31 fingers. Row s21_2g4 is met at every corner and crossing.
 
 Noise figure against match
    In a common-gate input the noise figure falls as gm1 rises, while S11 rises once 1/gm1 drops well below 50 ohm. gm1 is highest at ff_cold and lowest at ss_hot, so the two rows meet at the M1 current. Lab runs of the schematic with the extracted capacitance of each RF node added gave NF 4.86, 4.78 and 4.70 dB at ss_hot against S11 of -7.99, -7.75 and -7.53 dB at ff_cold for 1.6, 1.7 and 1.8 mA of set current. A series resistor at M1's source, tried to raise the input resistance, cost more noise than the extra current saved. M1 is 94 fingers at 13 mirror units in high gain (2.1 mA measured at tt), with L_S at 8.54 nH and the replica's source resistor at 47 times L_S's loss.

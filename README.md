@@ -20,7 +20,7 @@ klarwideband is a low-noise amplifier macro for the 3.1 to 4.8 GHz band of an ul
      levels: vbn_cg (M1), vbn_cs (M2), vb_cas (M3), vb_fol (M4 gate), vbn_fol (M5)
 ```
 
-The CG load has two poles, set by L_D1 with C_D1 and by the series branch L_G into C_C and M2's gate. They sit just outside the band, near 2.85 and 5.4 GHz at tt. The T-coil is damped by R_D into a band-pass centred between them, so that it fills the valley of the CG load. L_A runs from R_D (td_r) to the cascode drain (cs_d, the tap) and L_B from the tap to fol_g, with L_A larger than L_B and a positive coupling of 0.40, and C_B bridges td_r and fol_g. R_D is the same 64 ohm in both modes. The coils are lumped models with a Q of 10 at 4 GHz and lie outside the core. Their values and the sense of the T-coil's coupling are given beside each element in `spice/coils.spice`.
+The CG load has two poles, set by L_D1 with C_D1 and by the series branch L_G into C_C and M2's gate. They sit just outside the band, near 2.85 and 5.4 GHz at tt on the extracted core (lab run of the sparam deck). The T-coil is damped by R_D into a band-pass centred between them, so that it fills the valley of the CG load. L_A runs from R_D (td_r) to the cascode drain (cs_d, the tap) and L_B from the tap to fol_g, with L_A larger than L_B and a positive coupling of 0.40, and C_B bridges td_r and fol_g. R_D is the same 64 ohm in both modes. The coils are lumped models with a Q of 10 at 4 GHz and lie outside the core. Their values and the sense of the T-coil's coupling are given beside each element in `spice/coils.spice`.
 
 ## Pins
 
