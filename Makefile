@@ -92,7 +92,7 @@ p1db-steps: deps layout
 	@for length in short long; do \
 		echo "== compression with $$length steps"; \
 		(cd $(STEPS_DIR)/$$length && ngspice -b deck.sp > run.log 2>&1) || exit 1; \
-		SIGNOFF_DIR=$(STEPS_DIR)/$$length $(PYTHON) -m model.compression || exit 1; \
+		SIGNOFF_DIR=$(STEPS_DIR)/$$length $(PYTHON) -m measure.compression || exit 1; \
 	done
 
 # Run sparam, p1db and supply at the six crossings, outside CI

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model import compression
-from model.ngspice_data import DataError
+from measure import compression
+from measure.ngspice_data import DataError
 
 STEPS = np.arange(-45.0, -4.0, 1.0)
 

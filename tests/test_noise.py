@@ -6,8 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import noise
-from model.ngspice_data import DataError
+from measure import noise
+from measure.ngspice_data import DataError
 
 KT0 = 4 * noise.BOLTZMANN * noise.T0 * 50
 

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 import skrf
 
-from model import sparams
-from model.ngspice_data import DataError
+from measure import sparams
+from measure.ngspice_data import DataError
 
 FREQUENCY = np.linspace(0.1e9, 15e9, 1491)
 

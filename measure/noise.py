@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.ngspice_data import DataError, band_mask, figure_line, post_main, read_table
+from measure.ngspice_data import DataError, band_mask, figure_line, post_main, read_table
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import skrf
 
-from model.ngspice_data import DataError, band_mask, figure_line, post_main, read_table
+from measure.ngspice_data import DataError, band_mask, figure_line, post_main, read_table
 
 BAND = (3.1e9, 4.8e9)
 STABILITY_SPAN = (0.1e9, 15e9)

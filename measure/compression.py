@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.ngspice_data import DataError, figure_line, post_main
+from measure.ngspice_data import DataError, figure_line, post_main
 
 LOAD_OHMS = 50.0
 

@@ -1,0 +1,1 @@
+"""Measurements that the benches run after ngspice."""

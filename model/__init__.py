@@ -1,1 +1,0 @@
-"""klarwideband measurement code and behavioural model."""
