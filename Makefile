@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db supply function stages
 BLOCKS := cg_stage cascode_stage follower mirror_bank decap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps layout layout-png pytest sim signoff test p1db-steps crossings clean
+.PHONY: all deps layout layout-png pytest sim signoff test p1db-steps crossings iip3 flatness touchstone datasheet-plots clean
 
 all: sim
 
@@ -102,6 +102,41 @@ crossings: deps layout
 	@$(PYTHON) benches/crossings.py build/crossings/crossings.toml
 	@signoff run build/crossings/crossings.toml --only spec -v 2>&1 | tee build/crossings/crossings.log
 	@cp build/signoff/crossings/spec/table.md build/crossings/table.md 2>/dev/null || true
+
+# Run the model bench at every corner and read the records that only the model makes
+# Both run outside CI. A failed block simulation or a missed figure stops the
+# target, as in sim, and the tables go to build/records.
+RECORDS := build/records
+MODEL_RUNS := build/signoff/klarwideband.sim.model/spec/model
+iip3: deps layout
+	@mkdir -p $(RECORDS)
+	@echo "== model bench at every corner, high gain"
+	@signoff sim $(CONFIG) model > $(RECORDS)/iip3.sim.log 2>&1 || { cat $(RECORDS)/iip3.sim.log; exit 1; }
+	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/iip3.sim.log
+	@$(PYTHON) -m model.records iip3 $(MODEL_RUNS) | tee $(RECORDS)/iip3.md
+
+flatness: deps layout
+	@mkdir -p $(RECORDS)
+	@echo "== model bench at every corner, both modes"
+	@signoff sim $(CONFIG) model --at hg=0,1 > $(RECORDS)/flatness.sim.log 2>&1 || { cat $(RECORDS)/flatness.sim.log; exit 1; }
+	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/flatness.sim.log
+	@$(PYTHON) -m model.records flatness $(MODEL_RUNS) $(RECORDS)/flatness_curves.txt | tee $(RECORDS)/flatness.md
+
+# Write a Touchstone file for each corner and mode of the sparam bench
+# Old files are removed first, so that a corner dropped from the configuration
+# leaves no stale file behind.
+TOUCHSTONE_DIR := build/touchstone
+touchstone: deps layout
+	@mkdir -p $(TOUCHSTONE_DIR)
+	@rm -f $(TOUCHSTONE_DIR)/*.s2p
+	@echo "== sparam at every corner, both modes"
+	@signoff sim $(CONFIG) sparam > $(TOUCHSTONE_DIR)/sim.log 2>&1 || { cat $(TOUCHSTONE_DIR)/sim.log; exit 1; }
+	@! grep -h "not measured\|^ERROR\|error:" $(TOUCHSTONE_DIR)/sim.log
+	@$(PYTHON) -m measure.touchstone build/signoff/klarwideband.sim.sparam/spec/sparam $(TOUCHSTONE_DIR)
+
+# Draw the datasheet curves from the last sign-off run
+datasheet-plots: deps
+	@$(PYTHON) doc/plot_datasheet.py
 
 clean:
 	rm -rf build spec

@@ -7,7 +7,7 @@ import skrf
 
 from model import blocks
 from model.blocks import BlockError
-from model.lumped import Nodes, coil, read_coils, read_shunt_capacitors, tcoil
+from model.lumped import BOLTZMANN, Nodes, coil, read_coils, read_shunt_capacitors, tcoil
 
 T0 = 290.0
 Z0 = 50.0
@@ -74,6 +74,17 @@ def two_port(frequency, admittance, admittance_noise):
     network.noise = chain_noise(network, admittance_noise)
     network.noise_freq = span
     return network
+
+
+def noise_factor(network, source_ohms=Z0):
+    """F from the chain noise sources for a source at 290 K.
+
+    The source's open-circuit noise is joined by v_n + Zs i_n, so
+    F = 1 + (C11 + 2 Re(C12 Zs*) + C22 |Zs|^2) / (4 k T0 Re(Zs)).
+    """
+    noise = network.noise
+    added = noise[:, 0, 0] + 2 * np.real(noise[:, 0, 1] * np.conj(source_ohms)) + noise[:, 1, 1] * abs(source_ohms) ** 2
+    return 1 + np.real(added) / (4 * BOLTZMANN * T0 * np.real(source_ohms))
 
 
 def fit_curve(amplitude, gain):
@@ -150,8 +161,7 @@ class Amplifier:
         return 20 * np.log10(np.abs(self.whole.s[:, 0, 0]))
 
     def nf_db(self):
-        """Noise figure from a 50 ohm source at 290 K: F = Fmin + Rn/Gs |Ys - Yopt|^2."""
-        return 10 * np.log10(np.real(self.whole.nf(Z0)))
+        return 10 * np.log10(noise_factor(self.whole))
 
     def at(self, values, frequency=CENTRE):
         if not self.frequency[0] <= frequency <= self.frequency[-1]:

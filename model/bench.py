@@ -39,6 +39,7 @@ def report(amplifier, circuit):
         ("s21_4g_error_db", model_s21 - circuit_s21),
         ("model_s21_min_db", float(in_band.min())),
         ("model_s21_max_db", float(in_band.max())),
+        ("model_s21_peak_db", float(amplifier.s21_db().max() - in_band.min())),
         ("model_s11_max_db", float(amplifier.in_band(amplifier.s11_db()).max())),
         ("model_nf_4g_db", amplifier.at(noise)),
         ("model_nf_max_db", float(amplifier.in_band(noise).max())),

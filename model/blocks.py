@@ -74,7 +74,7 @@ def read_admittances(folder):
     frequency = None
     matrix = None
     for column, pin in enumerate(PINS):
-        table = read_table(Path(folder) / f"admittance_{pin}.dat")
+        table = _read(Path(folder) / f"admittance_{pin}.dat")
         names = [f"i(vshort_{other})" for other in PINS]
         if missing := [name for name in names if name not in table]:
             raise BlockError(f"admittance_{pin}.dat: no column {', '.join(missing)}")
@@ -88,8 +88,15 @@ def read_admittances(folder):
     return frequency, matrix
 
 
+def _read(path):
+    try:
+        return read_table(path)
+    except DataError as error:
+        raise BlockError(str(error)) from None
+
+
 def _noise_density(folder, name, frequency):
-    table = read_table(Path(folder) / f"noise_{name}.dat")
+    table = _read(Path(folder) / f"noise_{name}.dat")
     if "onoise_spectrum" not in table:
         raise BlockError(f"noise_{name}.dat: no column onoise_spectrum")
     if len(table["frequency"]) != len(frequency) or np.any(table["frequency"].real != frequency):
