@@ -10,8 +10,8 @@ from measure import sparams
 from measure.ngspice_data import DataError
 from model.amplifier import BAND, Amplifier
 
-FUNDAMENTAL_SLOPE = (0.95, 1.05)
-PRODUCT_SLOPE = (2.9, 3.1)
+FUNDAMENTAL_SLOPE = (0.99, 1.01)
+PRODUCT_SLOPE = (2.97, 3.03)
 SWEEP_DBM = np.arange(-80.0, -19.5, 0.5)
 SPAN = (1e9, 8e9)
 
