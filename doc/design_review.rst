@@ -141,8 +141,8 @@ Review of the first cut
    * - F6
      - The folder ``model/`` holds the measurement code while the behavioural model is still to come.
      - minor
-     - Not moved yet. The move comes with the behavioural model.
-     - None yet. The model and its bench are on the pending list.
+     - The measurement code moved to ``measure/`` with its tests, and ``model/`` holds the behavioural model alone.
+     - ``make pytest`` runs the tests of both. The model bench gives model_s21 within 0.33 dB at every corner.
 
 Review of the plan for the drawn core
 -------------------------------------

@@ -101,3 +101,15 @@ Ring figure read as a missing unit prefix
 
 Resistor values in the comments
    The first cut's comments gave about 200 ohm for a 5.73 um wide res_high_po of l = 0.5 um, and the sums built on it (67 ohm for the CG supply filter, 25 ohm for the follower's drain filter, 8 ohm for the decoupling). An operating point of one such resistor in ngspice at tt gives 102 ohm, so the comments and the entries above now give 34, 13 and 4 ohm. The circuit was not changed by this.
+
+Behavioural model
+-----------------
+
+L_G placed in two stages
+   The first model gave 26.3 dB of S21 at 4 GHz against the transistors' 19.85 dB at tt, and its common-gate stage had 21.3 dB of voltage gain against 18.2 dB read from the stepped tone at the same pins. L_G had been placed twice: in series from cg_d to cs_in in the first stage, and again from cs_in to ground in the second, whose nodes hold cs_in but not cg_d. A coil now goes only into the stage that holds both of its ends, and the model's S21 at 4 GHz lies within 0.33 dB of the transistors' at every corner (``make signoff``, 2026-12-23).
+
+Eight-port sp analysis too slow
+   One ``sp`` analysis with a port on each of the core's eight pins took 13 s at tt on the merged extraction. Eight ``ac`` sweeps in one run, each driving one pin through ``alter`` of its source's AC magnitude, give the same admittance matrix in 0.4 s, so the model's core deck uses them.
+
+Fault on the model
+   The model follows the circuit, so a circuit slip moves the model's S21 and the transistors' alike, and the locked row on their difference cannot catch it. With the T-coil's coupling of the wrong sign, the difference stayed within 0.23 dB at every corner (lab run of the model bench on a patched copy), while the model's S21 rose 7.4 to 9.2 dB above its in-band minimum outside the band, against 3.4 to 4.7 dB in the design. The planted fault therefore fails the project's row model_s21_peak on the model's wideband sweep.

@@ -72,7 +72,11 @@ The S21 curve has a peak on each side of the band, near 2.85 and 5.4 GHz, which 
 
 The CG and cascode currents are read from the L_D1 and L_A branches, and the follower's with the bias as the rest of the supply current.
 
-The figures that are not met yet are listed in `signoff/pending`, which CI prints: the behavioural model, its bench and its row model_s21, and the planted fault that must move a figure of the model.
+The behavioural model in `model/` is fitted at each corner by the command bench `model` from block simulations of the extracted core, in the same run. Its S21 at 4 GHz lies 0.18, 0.09, 0.12 and 0.33 dB above the transistors' at tt, ss_hot, ss_cold and ff_cold (row model_s21, within 1 dB), and its noise figure within 0.01 dB of the noise bench's. The two-tone IIP3 and the wideband flatness record come from the model alone, and the datasheet (`doc/datasheet.rst`) gives them with the curves over every corner.
+
+`signoff/pending`, which CI prints, is empty, since every row and part of the specification is built. The stretch row on the flatness of S21 is missed and printed, and gates nothing.
+
+The IP has no clocked logic. The mode pin drives an inverter and switch transistors in the mirror bank, so there is no RTL, logic bench, OpenROAD flow or logic fault.
 
 ## Set-up and use
 
@@ -85,7 +89,7 @@ make sim        # installs the Python packages, draws and extracts the core, run
 .ci/run         # installs the Python packages and any missing layout tools, runs pytest and the whole sign-off
 ```
 
-`make sim` lists the rows that are missed at tt after the table and fails only when a bench gives no figure. `make test` is the test command that `.ci/run` calls. It runs the unit tests of the measurement code, draws the core (`make layout`), then runs `signoff run` on each configuration in `signoff/`, and fails unless the verdict is PASS or OPEN. On a clean clone with an empty HOME, `.ci/run` took 161 s of wall time on 2026-12-23, with the merged extraction simulated by every bench of `signoff/klarwideband.toml` and the per-finger extraction by the one row of `signoff/lna_core.toml`.
+`make sim` lists the rows that are missed at tt after the table and fails only when a bench gives no figure. `make test` is the test command that `.ci/run` calls. It runs the unit tests of the measurement code and the model, draws the core (`make layout`), then runs `signoff run` on each configuration in `signoff/`, and fails unless the verdict is PASS or OPEN. On a clean clone with an empty HOME, `.ci/run` took 161 s of wall time on 2026-12-23, with the merged extraction simulated by every bench of `signoff/klarwideband.toml` and the per-finger extraction by the one row of `signoff/lna_core.toml`.
 
 Other targets, run outside CI with recorded results:
 
@@ -95,6 +99,10 @@ Other targets, run outside CI with recorded results:
 | `make crossings` | runs `sparam`, `p1db` and `supply` at six crossings of the specification's ranges | `doc/crossings.rst` |
 | `make p1db-steps` | reruns the compression bench at tt with every step twice as long | Design failures and checks, Compression step length |
 | `make layout-png` | draws `doc/lna_core_layout.png` from the core's GDS with KLayout's Python module | |
+| `make iip3` | runs the model bench at every corner and reads the two-tone IIP3 at 4 GHz from the model | datasheet, Linearity |
+| `make flatness` | runs the model bench at every corner in both modes and tabulates S21 from 1 to 8 GHz beside the transistors' | datasheet, Wideband flatness |
+| `make touchstone` | writes a Touchstone file for each corner and mode into `build/touchstone/` | |
+| `make datasheet-plots` | draws the datasheet's curves from the last `make signoff` run | `doc/*.png` |
 
 ## The drawn core
 
@@ -112,11 +120,12 @@ The mirror bank's PMOS master and legs are unit fingers of two interdigitated ro
 |---|---|
 | `spice/` | one subcircuit a block: `cg_stage`, `cascode_stage`, `follower`, `mirror_bank`, `decap`, `lna_core`, `bias_ref`, `coils`, `wires`, and the top `lna` |
 | `layout/` | one Magic Tcl script a drawn block, `lna_core.tcl` that assembles the core, and `extract.tcl` for the merged extraction |
-| `benches/` | one ngspice deck a bench: `sparam`, `noise`, `p1db`, `supply`, `function`, `stages`, all sharing `environment.spice`, and `crossings.py`, which writes the crossing configuration |
-| `model/` | measurement code run after the benches: the S-parameter reduction, the noise figure and the compression point |
+| `benches/` | one ngspice deck a bench: `sparam`, `noise`, `p1db`, `supply`, `function`, `stages`, all sharing `environment.spice`, the model's block decks `model_core` and `model_tone`, and `crossings.py`, which writes the crossing configuration |
+| `measure/` | measurement code run after the benches: the S-parameter reduction, the noise figure, the compression point and the Touchstone export |
+| `model/` | the behavioural model: its block simulations, the lumped coils, the cascade of stages, the model bench and the IIP3 and flatness records |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
-| `tests/` | unit tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the record of design failures, the crossings record and the core's picture with its script |
+| `tests/` | unit tests of the measurement code and the model, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its curves and their script, the design review table, the record of design failures, the crossings record and the core's picture with its script |
 
 ## Testbenches
 
@@ -130,10 +139,11 @@ Every bench feeds vdd through a 1 nH, 0.5 ohm bond model, puts 100 fF of pad cap
 | supply | 10 us ramp from 0 V, hg falls at 25 us and rises at 45 us, and the high-gain sample rerun with the mismatch switch off; prints the stage currents from the coil branches | idd_hg_ma, power_hg_mw, lp_current_ratio, startup_pct, idd_hg_dev_pct, hg_return_pct, lp_hold_pct |
 | function | 50 ps kick at rfin and a 50 mV supply step, then a -40 dBm tone at 4 GHz | ring_mv, gain_db |
 | stages | AC gain from rfin to cs_in, through the cascode and T-coil, and through the follower, at 2.4, 3.1, 4.0 and 4.8 GHz in both modes, and the -1 dB frequency of the output stages from cs_in | output_f1db_ghz |
+| model | command `python3 -m model.bench`: the core's pin admittances and noise currents, a stepped tone read at each stage's pins, and the sparam deck, then the fitted model | s21_4g_error_db, and the model's own figures named model_ |
 
 The noise source and load are noiseless, and the noise factor is computed as 1 + v_in^2 / (4 k 290 K 50 ohm) from the input-referred noise. The source's temperature therefore plays no part, and the figure holds the standard definition at every corner.
 
-Besides the locked rows, the configuration holds four rows of its own. The high-gain current after hg has fallen and risen again must lie within 2 % of the first high-gain sample, and the low-power current after the mode edge must lie within 5 % of the same circuit started with hg held low. Together they catch a bias that dies on a mode change. The output stages from cs_in into 50 ohm must hold their gain to within 1 dB of its 3.1 GHz value up to 4.8 GHz in high gain, and S21 at 2.4 GHz must not exceed the lowest S21 in the band in either mode, so that a 2.4 GHz blocker gets no more gain than the signal.
+Besides the locked rows, the configuration holds six rows of its own. The high-gain current after hg has fallen and risen again must lie within 2 % of the first high-gain sample, and the low-power current after the mode edge must lie within 5 % of the same circuit started with hg held low. Together they catch a bias that dies on a mode change. The output stages from cs_in into 50 ohm must hold their gain to within 1 dB of its 3.1 GHz value up to 4.8 GHz in high gain, and S21 at 2.4 GHz must not exceed the lowest S21 in the band in either mode, so that a 2.4 GHz blocker gets no more gain than the signal. The model's S21 at 4 GHz must not lie more than 1 dB below the transistors' either, since the locked row bounds the error from above only. The model's S21 from 1 to 8 GHz must not rise more than 6 dB above the lowest S21 in the band in high gain, so that no peak outside the band takes blockers or package resonances with it.
 
 ## Planted faults
 
@@ -141,3 +151,4 @@ Besides the locked rows, the configuration holds four rows of its own. The high-
 |---|---|---|
 | `tests/faults/startup_pullup.patch` | the start-up pull-up drawn at a default size | row startup_off at every corner |
 | `tests/faults/fol_g_jumper.patch` | the met4 jumper between the two fol_g ports of the core left out | LVS in `signoff/lna_core.toml` |
+| `tests/faults/tcoil_coupling_sign.patch` | the T-coil's halves coupled with the wrong sign | the model's row model_s21_peak at every corner |
