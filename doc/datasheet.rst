@@ -60,7 +60,7 @@ The core ``lna_core`` adds the pins iref (from ``bias_ref``) and the coil termin
      - fol_g
      - 1.72 nH, coupled to L_A with k = +0.40
 
-The two halves of the T-coil must be wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. With the opposite sense the output path no longer fills the valley of the input stage's load, and the gain outside the band rises 7 to 9 dB above the in-band minimum.
+The two halves of the T-coil must be wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. With the opposite sense the output path no longer fills the valley of the input stage's load, and the gain outside the band rises 7.4 to 9.2 dB above the in-band minimum (lab run of the model bench on a copy with the planted fault ``tests/faults/tcoil_coupling_sign.patch``).
 
 Modes
 -----
