@@ -34,11 +34,9 @@ def stage_blocks(core_admittance, core_noise):
     Entries between pins of different stages are left out.
     """
     shares = []
-    for number, (_, pins, _) in enumerate(STAGES):
+    for _, pins, _ in STAGES:
         index = [blocks.PINS.index(pin) for pin in pins]
-        admittance = core_admittance[:, index][:, :, index].copy()
-        noise = core_noise[:, index][:, :, index].copy()
-        shares.append([admittance, noise])
+        shares.append([core_admittance[:, index][:, :, index].copy(), core_noise[:, index][:, :, index].copy()])
     for number, (_, pins, _) in enumerate(STAGES):
         for position, pin in enumerate(pins):
             if OWNER[pin] == number:
@@ -131,17 +129,17 @@ class Amplifier:
             self.fit_compression(*tone)
 
     def _add_coils(self, nodes, number):
-        for name, (first, second, inductance) in self.coils.items():
-            if name == "tcoil":
-                continue
-            ends = [None if end == "vss" else end for end in (first, second)]
+        """Place each coil in the stage that holds all its ends and owns the first of them."""
+        (a_start, a_end, half_a), (b_start, b_end, half_b), coupling = self.coils["tcoil"]
+        if a_end != b_start:
+            raise BlockError("the T-coil's halves do not share a tap")
+        elements = [([first, second], coil(self.frequency, inductance).y)
+                    for name, (first, second, inductance) in self.coils.items() if name != "tcoil"]
+        elements.append(([a_start, a_end, b_end], tcoil(self.frequency, half_a, half_b, coupling)))
+        for ends, admittance in elements:
+            ends = [None if end == "vss" else end for end in ends]
             if all(end is None or end in nodes.names for end in ends) and number == min(OWNER[end] for end in ends if end):
-                nodes.add_passive(ends, coil(self.frequency, inductance).y, self.kelvin)
-        if number == 1:
-            (a_start, a_end, half_a), (b_start, b_end, half_b), coupling = self.coils["tcoil"]
-            if a_end != b_start:
-                raise BlockError("the T-coil's halves do not share a tap")
-            nodes.add_passive([a_start, a_end, b_end], tcoil(self.frequency, half_a, half_b, coupling), self.kelvin)
+                nodes.add_passive(ends, admittance, self.kelvin)
 
     @classmethod
     def from_folder(cls, folder, kelvin, root=blocks.ROOT):
