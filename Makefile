@@ -27,6 +27,7 @@ layout:
 		[ $$script = extract ] && view=build/layout/lna_core.merged.spice; \
 		test -s $$view || { cat build/layout/$$script.log; echo "layout/$$script.tcl wrote no $$view"; exit 1; }; \
 		tail -n 1 build/layout/$$script.log; \
+		grep "^ground path" build/layout/$$script.log || true; \
 	done
 
 # Draw the core's picture for the documents with KLayout's Python module

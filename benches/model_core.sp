@@ -1,21 +1,27 @@
 klarwideband model, core admittances and noise currents
 .param hg=1
 .include ../spice/coils.spice
+.include package.spice
+
+* The package's resistors are noiseless here. Their noise reaches every pin at
+* once, and the model takes the stages' noise as independent.
+.param package_noise=0
 
 * supply and mode pin as in the bench environment
+* The package's bonds are part of what is measured here, so the pins see the
+* core on its own grounds, each behind its bond wires.
 vsupply vsupply 0 {vdd}
-lbond vsupply vbond 1n
-rbond vbond vdd 0.5
 vmode mode 0 {hg*vdd}
 rmode mode hg 1k
 
-xcore rfin rfout hg iref cg_d cg_supply cs_in cs_d td_r fol_g vdd 0 lna_core
-xref iref vdd 0 bias_ref
+xcore rfin rfout hg iref cg_d cg_supply cs_in cs_d td_r fol_g fol_d vdd vss_in vss vss_out lna_core
+xref iref vdd vss bias_ref
 
 * DC levels through the coils and bias tees
 * The 1 H feeds are open and the 1 F blocks are shorts from 1 GHz up, so the
-* pins see the core alone while it keeps the circuit's operating point.
-xcoils dc_rfin dc_cg_d dc_cg_supply dc_cs_in dc_cs_d dc_td_r dc_fol_g 0 coils
+* pins see the core alone while it keeps the circuit's operating point. The
+* follower's supply choke is no pin of the model and stays on the core.
+xcoils dc_rfin dc_cg_d dc_cg_supply dc_cs_in dc_cs_d dc_td_r dc_fol_g fol_d vdd vss_in vss vss_out coils
 lfeed_rfin dc_rfin rfin 1
 lfeed_cg_d dc_cg_d cg_d 1
 lfeed_cg_supply dc_cg_supply cg_supply 1

@@ -1,183 +1,200 @@
 # Supply decoupling array
 
-# Sizes and counts
-set cap_w 30
-set cap_l 30
-set res_l 0.51
-set damped_units 24
-set bare_units 6
+set block decap
+
+# Devices: instance, generator, size, units, nets (a MIM's top plate first)
+# Each damped unit's resistor hangs in the gap under its own capacitor.
+set devices {
+    XR   res_high_po_5p73  {l 0.51}     12 {vdd plate}
+    XC   cap_mim_m3_1      {w 30 l 30}  12 {plate vss}
+    XCB  cap_mim_m3_1      {w 30 l 30}  3  {vdd vss}
+}
 set columns 5
 
-# Routing dimensions (um)
-set strap_w 1.5
-set rail_w 4.0
-set clear 0.6
-set cap_clear 1.2
-set row_gap 1.2
-set column_gap 0.6
+# Floorplan rules (um)
+# The resistor pads keep 1.34 um off the capacitors (capm.11), which sets the
+# drop from a capacitor to its resistor and the gap between the rows.
+set margin 1.0
+set column_gap 1.5
+set rail_w 6.0
+set rail_gap 0.4
+set capm_clear 1.4
+set res_drop 2.7
+set row_gap 6.4
+set pad_half 6.9
+set tap_x 8.0
+set tap_len 2.4
 
-set out_dir build/layout
-file mkdir $out_dir
-addpath $out_dir
-snap internal
-cellname rename (UNNAMED) decap
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Paint a contact inside its own metal so the enclosure rules hold
-proc contact {cuts x1 y1 x2 y2} {
-    set metals {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
-    foreach cut $cuts {
-        foreach metal [dict get $metals $cut] {
-            rect $metal $x1 $y1 $x2 $y2
+proc size {instance key} {
+    global devices
+    foreach {name device sizes count nets} $devices {
+        if {$name eq $instance} {
+            if {$key eq "count"} { return $count }
+            return [dict get $sizes $key]
         }
     }
-    foreach cut $cuts {
-        rect $cut [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
+    error "no device $instance"
 }
 
-proc layer_bbox {cell layer} {
-    load $cell
-    units microns
-    select top cell
-    box values {*}[box values]
-    select clear
-    select area $layer
-    set bbox [select bbox]
-    select clear
-    units default
-    return $bbox
+source layout/stage_units.tcl
+
+# Local procedures
+
+set sheet_ohms {met3 0.047 met5 0.0285}
+set cut_ohms {via1 4.5 via2 3.41 via3 3.41 via4 0.38}
+
+# Tie the substrate to the metal3 sheet with a short tap
+proc substrate_tap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect psc [expr {$x1 + 0.15}] [expr {$y - 0.085}] [expr {$x2 - 0.15}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.07}] [expr {$y - 0.085}] [expr {$x2 - 0.07}] [expr {$y + 0.085}]
+    set_box [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    sky130::mcon_draw horz
+    rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    via via1 [expr {$x1 + 0.1}] [expr {$y - 0.3}] [expr {$x2 - 0.1}] [expr {$y + 0.3}]
+    via via2 [expr {$x1 + 0.1}] [expr {$y - 0.3}] [expr {$x2 - 0.1}] [expr {$y + 0.3}]
 }
 
-# Generate the unit devices
-set cap_params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $cap_w l $cap_l]]
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$cap_params]
-set res_params [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
-    [list l $res_l]]
-set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 {*}$res_params]
+# Generate the units
+mim_unit ${block}_cap [size XC w] [size XC l]
+res_unit ${block}_res sky130_fd_pr__res_high_po_5p73 [size XR l]
+puts "Units generated"
 
-# Measure the unit devices
-lassign [layer_bbox $cap_cell metal3] cap_x1 cap_y1 cap_x2 cap_y2
-lassign [layer_bbox $cap_cell mimcc] plate_x1 plate_y1 plate_x2 plate_y2
-lassign [layer_bbox $res_cell locali] guard_x1 guard_y1 guard_x2 guard_y2
-lassign [layer_bbox $res_cell ppolyres] body_x1 body_y1 body_x2 body_y2
-lassign [layer_bbox $res_cell metal1] pad_x1 pad_y1 pad_x2 pad_y2
-set pad_inner [expr {$body_y2 + 0.4}]
-set pad_outer [expr {$pad_y2 - 0.35}]
-set pad_half [expr {min($pad_x2 - 0.8, 2.0)}]
+load $block -silent
 
-# Derive the column and row pitch
-set res_x [expr {$strap_w + $clear - $guard_x1}]
-set vdd_x1 [expr {$res_x + $guard_x2 + $clear}]
-set vdd_x2 [expr {$vdd_x1 + $strap_w}]
-set cap_x [expr {$vdd_x2 + $cap_clear - $cap_x1}]
-set column_pitch [expr {$cap_x + $cap_x2 + $column_gap}]
-set row_pitch [expr {$cap_y2 - $cap_y1 + $row_gap}]
-set units_total [expr {$damped_units + $bare_units}]
+# Work out the grid from the bottom up
+set cap_w [unit_w ${block}_cap]
+set cap_h [unit_h ${block}_cap]
+set cap_info [dict get $units ${block}_cap]
+set mim_inset [expr {[lindex [dict get $cap_info mim] 1] - [lindex [dict get $cap_info bbox] 1]}]
+set res_half [expr {[unit_h ${block}_res] / 2.0}]
+set damped_units [size XC count]
+set units_total [expr {$damped_units + [size XCB count]}]
 set rows [expr {($units_total + $columns - 1) / $columns}]
-set array_y1 [expr {$rail_w + $row_gap}]
-set array_y2 [expr {$array_y1 + $rows * $row_pitch - $row_gap}]
-set width [expr {$columns * $column_pitch - $column_gap}]
-set top_y1 [expr {$array_y2 + $row_gap}]
-set top_y2 [expr {$top_y1 + $rail_w}]
+set row_y1 [grid [expr {$margin + $res_half + $res_drop - $mim_inset}]]
+set row_pitch [expr {$cap_h - 2 * $mim_inset + $row_gap}]
+set column_pitch [expr {$cap_w + $column_gap}]
+set block_w [expr {2 * $margin + $columns * $cap_w + ($columns - 1) * $column_gap}]
+set array_top [expr {$row_y1 + ($rows - 1) * $row_pitch + $cap_h}]
+set vss_y1 [expr {$array_top + 0.6}]
+set vss_y2 [expr {$vss_y1 + $rail_w}]
+set vdd_y1 [expr {$vss_y2 + $rail_gap}]
+set block_h [expr {$vdd_y1 + $rail_w}]
 
-load decap
-
-# Place units column by column
-for {set unit 0} {$unit < $units_total} {incr unit} {
-    set column [expr {$unit / $rows}]
-    set row [expr {$unit % $rows}]
-    set x0 [expr {$column * $column_pitch}]
-    set y [expr {$array_y1 + $row * $row_pitch - $cap_y1}]
-    set cx [expr {$x0 + $cap_x}]
-    set rx [expr {$x0 + $res_x}]
-    set plate_left [expr {$cx + $plate_x1 + 1.0}]
-    set number [expr {$unit + 1}]
-
-    getcell $cap_cell child 0 0 parent ${cx}um ${y}um
+# Place the capacitors from the top row down, damped units first
+set placed {}
+for {set number 1} {$number <= $units_total} {incr number} {
+    set row [expr {$rows - 1 - ($number - 1) / $columns}]
+    set column [expr {($number - 1) % $columns}]
+    set entry [place ${block}_cap [expr {$margin + $column * $column_pitch}] [expr {$row_y1 + $row * $row_pitch}]]
     identify XC$number
+    dict set entry number $number
+    dict set entry damped [expr {$number <= $damped_units}]
+    lappend placed $entry
+}
+puts "Capacitors placed"
 
-    if {$unit < $damped_units} {
-        getcell $res_cell child 0 0 parent ${rx}um ${y}um
-        identify XR$number
+# Draw the vss sheet under the array, the rails and the vdd sheet over the array
+rect m3 $margin $margin [expr {$block_w - $margin}] $vss_y2
+rect m4 0 $vss_y1 $block_w $vss_y2
+rect m4 0 $vdd_y1 $block_w $block_h
+set rail_via3 [list $margin [expr {$vss_y1 + 0.2}] [expr {$block_w - $margin}] [expr {$vss_y2 - 0.2}]]
+via via3 {*}$rail_via3
+rect m5 0 0 $block_w $block_h
+set rail_via4 [list $margin [expr {$vdd_y1 + 0.2}] [expr {$block_w - $margin}] [expr {$block_h - 0.2}]]
+via via4 {*}$rail_via4
 
-        # Tie the guard ring to the vss strap
-        set gx [expr {$rx + $guard_x1}]
-        rect locali [expr {$gx - 0.6}] [expr {$y - 0.5}] [expr {$gx + 0.1}] [expr {$y + 0.5}]
-        contact mcon [expr {$gx - 0.6}] [expr {$y - 0.5}] [expr {$gx - 0.05}] [expr {$y + 0.5}]
-        rect metal1 $x0 [expr {$y - 0.5}] [expr {$gx - 0.05}] [expr {$y + 0.5}]
-        contact via1 $x0 [expr {$y - 0.5}] [expr {$x0 + $strap_w}] [expr {$y + 0.5}]
+# Hang each resistor under its capacitor and open the sheet round its pads
+for {set k 0} {$k < [llength $placed]} {incr k} {
+    set entry [lindex $placed $k]
+    if {![dict get $entry damped]} continue
+    lassign [dict get $entry mim] mim_x1 mim_y1 mim_x2 -
+    set rx [grid [expr {($mim_x1 + $mim_x2) / 2.0}]]
+    set yr [grid [expr {$mim_y1 - $res_drop}]]
+    set_box [expr {$rx - $pad_half - 0.5}] [expr {$yr - $res_drop - 1.0}] \
+        [expr {$rx + $pad_half + 0.5}] [expr {$mim_y1 - $mim_inset}]
+    erase m3
+    set res [place ${block}_res [expr {$rx - [unit_w ${block}_res] / 2.0}] [expr {$yr - $res_half}]]
+    identify XR[dict get $entry number]
+    lset placed $k [dict merge $entry [dict create rx $rx yr $yr res $res]]
+}
+puts "Resistors placed"
 
-        # Join the upper head to the vdd strap
-        set ya [expr {$y + $pad_inner}]
-        set yb [expr {$y + $pad_outer}]
-        rect metal1 [expr {$rx + $pad_half}] $ya [expr {$x0 + $vdd_x2}] $yb
-        contact via1 [expr {$x0 + $vdd_x1}] $ya [expr {$x0 + $vdd_x2}] $yb
-
-        # Stack the lower head up to the top plate
-        set ya [expr {$y - $pad_outer}]
-        set yb [expr {$y - $pad_inner}]
-        rect metal4 [expr {$rx - $pad_half}] $ya $plate_left $yb
-        contact {via1 via2 via3} [expr {$rx - $pad_half}] $ya [expr {$rx + $pad_half}] $yb
-    } else {
-        # Drop the top plate onto the vdd strap
-        rect metal4 [expr {$x0 + $vdd_x1}] [expr {$y - 2.0}] $plate_left [expr {$y + 2.0}]
-        contact {via2 via3} [expr {$x0 + $vdd_x1}] [expr {$y - 1.5}] [expr {$x0 + $vdd_x2}] [expr {$y + 1.5}]
-    }
+# Join each upper head to the capacitor plate above it
+# Its metal3 stays 1.34 um under the capacitor (capm.11), which keeps the pad to 1 um.
+foreach entry $placed {
+    if {![dict get $entry damped]} continue
+    lassign [dict get $entry res top] pad_x1 pad_y1 pad_x2 pad_y2
+    set mim_y1 [lindex [dict get $entry mim] 1]
+    set pad_top [expr {$mim_y1 - $capm_clear}]
+    via via1 [expr {$pad_x1 + 0.05}] [expr {$pad_y1 + 0.05}] [expr {$pad_x2 - 0.05}] [expr {$pad_y2 - 0.05}]
+    via via2 [expr {$pad_x1 + 0.1}] [expr {$pad_y1 + 0.1}] [expr {$pad_x2 - 0.1}] [expr {$pad_top - 0.05}]
+    via via3 [expr {$pad_x1 + 0.1}] [expr {$pad_y1 + 0.1}] [expr {$pad_x2 - 0.1}] [expr {$pad_top - 0.05}]
+    rect m4 [expr {$pad_x1 + 0.1}] [expr {$pad_y1 + 0.1}] [expr {$pad_x2 - 0.1}] [expr {$mim_y1 + 1.0}]
 }
 
-# Draw straps and bottom plate fill
-for {set column 0} {$column < $columns} {incr column} {
-    set x0 [expr {$column * $column_pitch}]
-    set filled [expr {min($rows, $units_total - $column * $rows)}]
-    set strap_top [expr {$array_y1 + $filled * $row_pitch - $row_gap}]
-    rect metal2 $x0 0 [expr {$x0 + $strap_w}] $strap_top
-    contact via2 $x0 0.5 [expr {$x0 + $strap_w}] [expr {$rail_w - 0.5}]
-    rect metal2 [expr {$x0 + $vdd_x1}] $array_y1 [expr {$x0 + $vdd_x2}] $top_y2
-    contact via2 [expr {$x0 + $vdd_x1}] [expr {$top_y1 + 0.5}] [expr {$x0 + $vdd_x2}] [expr {$top_y2 - 0.5}]
-    set fill_x1 [expr {$x0 + $cap_x + $cap_x1}]
-    set fill_x2 [expr {$x0 + $cap_x + $cap_x2}]
-    for {set row 0} {$row < $filled} {incr row} {
-        set y [expr {$array_y1 + $row * $row_pitch}]
-        rect metal3 $fill_x1 [expr {$y - $row_gap}] $fill_x2 $y
-    }
+# Stack each lower head up to the vdd sheet on a wide pad, and tap the substrate beside it
+foreach entry $placed {
+    if {![dict get $entry damped]} continue
+    lassign [dict get $entry res bottom] pad_x1 pad_y1 pad_x2 pad_y2
+    set rx [dict get $entry rx]
+    set head [list [expr {$pad_x1 + 0.05}] [expr {$pad_y1 + 0.05}] [expr {$pad_x2 - 0.05}] [expr {$pad_y2 - 0.05}]]
+    set wide [list [expr {$rx - $pad_half + 0.05}] [expr {$pad_y1 + 0.1}] [expr {$rx + $pad_half - 0.05}] [expr {$pad_y2 - 0.1}]]
+    via via1 {*}$head
+    via via2 [expr {$rx - $pad_half}] [lindex $wide 1] [expr {$rx + $pad_half}] [lindex $wide 3]
+    via via3 {*}$wide
+    via via4 {*}$wide
+    substrate_tap [expr {$rx + $tap_x}] [expr {$rx + $tap_x + $tap_len}] [dict get $entry yr]
 }
 
-# Draw rails and label the ports
-rect metal3 0 0 $width $rail_w
-rect metal3 0 $top_y1 $width $top_y2
-box values 0um 0um ${width}um ${rail_w}um
-label vss c metal3
-port make 2
-port use ground
-port class inout
-box values 0um ${top_y1}um ${width}um ${top_y2}um
-label vdd c metal3
-port make 1
-port use power
-port class inout
+# Drop each bare plate onto the vdd sheet through a pad under it
+# The via4 cuts stay off the plate, whose contact cannot take a stacked via.
+foreach entry $placed {
+    if {[dict get $entry damped]} continue
+    lassign [dict get $entry mim] mim_x1 mim_y1 mim_x2 -
+    set cx [expr {($mim_x1 + $mim_x2) / 2.0}]
+    set plate_y1 [lindex [dict get $entry plate] 1]
+    rect m4 [expr {$cx - 8.0}] [expr {$mim_y1 - 3.0}] [expr {$cx + 8.0}] [expr {$plate_y1 + 1.0}]
+    via via4 [expr {$cx - 7.9}] [expr {$mim_y1 - 2.9}] [expr {$cx + 7.9}] [expr {$mim_y1 - 0.2}]
+}
+puts "Wiring drawn"
 
-# Write the views
-foreach cell [list $cap_cell $res_cell decap] {
-    cellname filepath $cell $out_dir
+# Sum the strap resistance from each rail to the farthest unit
+# The farthest damped unit hangs in the bottom row. Each path is counted on
+# one column's share of its sheet and rail vias, which bounds it from above.
+set far [lindex $placed [expr {$damped_units - 1}]]
+set hole_w [expr {2 * ($pad_half + 0.5)}]
+set squares [expr {($vss_y1 - [center_y [dict get $far bbox]]) / $column_pitch}]
+set squares [expr {$squares + ($rows - 1) * ($row_gap - 2 * $mim_inset) * (1.0 / ($column_pitch - $hole_w) - 1.0 / $column_pitch)}]
+set rail_cuts [cut_count via3 0 [lindex $rail_via3 1] $column_pitch [lindex $rail_via3 3]]
+set ohms [expr {$squares * [dict get $sheet_ohms met3] + [dict get $cut_ohms via3] / $rail_cuts}]
+puts [format "ground path vss: %.3f ohm (%.2f squares of metal3 sheet over one column, %d via3 cuts into the rail)" \
+    $ohms $squares $rail_cuts]
+
+lassign [dict get $far res bottom] pad_x1 pad_y1 pad_x2 pad_y2
+set rx [dict get $far rx]
+set stack [dict create \
+    via1 [cut_count via1 [expr {$pad_x1 + 0.05}] [expr {$pad_y1 + 0.05}] [expr {$pad_x2 - 0.05}] [expr {$pad_y2 - 0.05}]] \
+    via2 [cut_count via2 [expr {$rx - $pad_half}] [expr {$pad_y1 + 0.1}] [expr {$rx + $pad_half}] [expr {$pad_y2 - 0.1}]] \
+    via3 [cut_count via3 [expr {$rx - $pad_half + 0.05}] [expr {$pad_y1 + 0.1}] [expr {$rx + $pad_half - 0.05}] [expr {$pad_y2 - 0.1}]] \
+    via4 [cut_count via4 [expr {$rx - $pad_half + 0.05}] [expr {$pad_y1 + 0.1}] [expr {$rx + $pad_half - 0.05}] [expr {$pad_y2 - 0.1}]]]
+set squares [expr {($vdd_y1 - ($pad_y1 + $pad_y2) / 2.0) / $column_pitch}]
+set rail_cuts [cut_count via4 0 [lindex $rail_via4 1] $column_pitch [lindex $rail_via4 3]]
+set ohms [expr {$squares * [dict get $sheet_ohms met5] + [dict get $cut_ohms via4] / $rail_cuts}]
+set counted {}
+dict for {kind count} $stack {
+    set ohms [expr {$ohms + [dict get $cut_ohms $kind] / $count}]
+    lappend counted "$count $kind"
 }
-load decap
-select top cell
-units microns
-puts "decap: bbox [box values] um"
-units default
-drc check
-drc catchup
-puts "decap: magic drc [drc list count total] errors"
-foreach {rule boxes} [drc listall why] {
-    puts "decap:   $rule"
-}
-writeall force
-gds write $out_dir/decap.gds
-puts "decap: wrote $out_dir/decap.mag and $out_dir/decap.gds"
+puts [format "ground path vdd: %.3f ohm (%.2f squares of metal5 sheet over one column, %d via4 cuts into the rail, %s at the resistor head)" \
+    $ohms $squares $rail_cuts [join $counted ", "]]
+
+# Label the ports
+label_pin vdd m4 0 $vdd_y1 $block_w $block_h
+label_pin vss m4 0 $vss_y1 $block_w $vss_y2
+
+# Check and write
+# The DRC style stays at its default here: switched to drc(full) before the
+# GDS is written, it dropped the resistor implant and LVS saw generic poly.
+write_block
 quit -noprompt

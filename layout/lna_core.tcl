@@ -2,27 +2,36 @@
 
 # Blocks, instance names and floorplan roles
 set row_blocks {cg_stage cascode_stage follower}
-set bank_block mirror_bank
-set side_block decap
+set lower_blocks {mirror_bank decap}
 set instances {cg_stage xcg cascode_stage xcascode follower xfollower mirror_bank xbank decap xdecap}
 
 # Core ports in netlist order
-set core_ports {rfin rfout hg iref cg_d cg_supply cs_in cs_d td_r fol_g vdd vss}
-set top_pins {rfin cg_d cg_supply cs_in cs_d td_r fol_g rfout}
+set core_ports {rfin rfout hg iref cg_d cg_supply cs_in cs_d td_r fol_g fol_d vdd vss_in vss vss_out}
+set top_pins {rfin cg_d cg_supply cs_in cs_d td_r fol_g rfout fol_d}
+
+# Design currents of the stage paths (mA), worst over the specification's range
+set path_ma {rfin 3.0 cg_d 3.0 cg_supply 3.0 cs_d 5.0 td_r 5.0 fol_d 11.0 vdd 9.0 vss 5.0}
 set bottom_pins {hg iref}
-set supplies {vdd vss}
+set bias_nets {cg_diode cs_diode cas_diode sink_diode fol_diode hg_buf}
+set rail_grounds {vss_in vss_out}
+set supplies {vss vdd}
 
 # Wiring dimensions (um)
-set bias_w 0.6
-set bias_pad 0.8
-set bias_pitch 1.6
-set rf_w 3.0
-set strap_w 3.0
-set bus_w 6.0
-set space 1.6
-set stub_len 1.5
+set block_gap 4.0
+set bias_w 1.0
+set bias_pitch 2.0
+set bus_w 10.0
+set strap_w 6.0
+set pin_w 14.0
+set space 2.0
 set pin_len 2.0
+set rf_w 4.0
 set edge_tol 0.5
+set via4_pitch 1.6
+
+# Sheet and cut resistances of the kit (ohm/sq, ohm a cut)
+set sheet {metal3 0.047 metal4 0.047 metal5 0.0285}
+set via4_ohms 0.38
 
 if {![info exists block_path]} {set block_path {build/layout}}
 if {![info exists out_dir]} {set out_dir build/layout}
@@ -33,11 +42,8 @@ snap internal
 cellname rename (UNNAMED) lna_core
 
 proc rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -51,18 +57,20 @@ proc stack {from to x1 y1 x2 y2} {
     for {set level $low} {$level <= $high} {incr level} {
         rect [lindex $metals $level] $x1 $y1 $x2 $y2
     }
-    set xa [expr {min($x1, $x2) + 0.15}]
-    set xb [expr {max($x1, $x2) - 0.15}]
-    set ya [expr {min($y1, $y2) + 0.15}]
-    set yb [expr {max($y1, $y2) - 0.15}]
     for {set level $low} {$level < $high} {incr level} {
-        rect [lindex $cuts $level] $xa $ya $xb $yb
+        set inset [expr {[lindex $cuts $level] eq "via4" ? 0.2 : 0.15}]
+        rect [lindex $cuts $level] [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
     }
 }
 
-proc pad {from to xc yc} {
-    set half [expr {$::bias_pad / 2.0}]
-    stack $from $to [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+# Count the via4 cuts that Magic makes of a stack box
+proc via4_cuts {x1 y1 x2 y2} {
+    set inner_w [expr {abs($x2 - $x1) - 0.4}]
+    set inner_h [expr {abs($y2 - $y1) - 0.4}]
+    set across [expr {int(($inner_w - 0.8) / $::via4_pitch) + 1}]
+    set along [expr {int(($inner_h - 0.8) / $::via4_pitch) + 1}]
+    return [expr {$across * $along}]
 }
 
 proc fail {message} {
@@ -132,19 +140,29 @@ proc edges {block shape} {
     return $result
 }
 
-# Find the first allowed edge that a port reaches, with its shape
-proc port_edge {block net allowed} {
+# Find a port's shapes on one edge, in core coordinates
+proc ports_on {block net edge} {
     if {![has_port $block $net]} {fail "$block has no $net port"}
-    foreach edge $allowed {
-        foreach shape [dict get [dict get $::info($block) ports] $net] {
-            if {$edge in [edges $block $shape]} {return [list $edge $shape]}
-        }
+    set found {}
+    foreach shape [dict get [dict get $::info($block) ports] $net] {
+        if {$edge in [edges $block $shape]} {lappend found [placed $block $shape]}
     }
-    fail "$block port $net reaches none of these edges: $allowed"
+    if {[llength $found] == 0} {fail "$block port $net does not reach its $edge edge"}
+    return $found
 }
 
+# Move a block's shape into core coordinates
+proc placed {block shape} {
+    lassign $shape layer x1 y1 x2 y2
+    set dx $::shift_x($block)
+    set dy $::shift_y($block)
+    list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+proc center_x {shape} {expr {([lindex $shape 1] + [lindex $shape 3]) / 2.0}}
+
 # Load every block
-set blocks [concat $row_blocks [list $bank_block $side_block]]
+set blocks [concat $row_blocks $lower_blocks]
 foreach block $blocks {
     set found 0
     foreach dir $block_path {
@@ -158,110 +176,33 @@ foreach block $blocks {
     puts [format "lna_core: %s is %.3f x %.3f um" $block $width($block) $height($block)]
 }
 
-# Sort the nets by the edges their ports leave from
-set bias_nets {}
-foreach block $blocks {
-    foreach net [dict keys [dict get $info($block) ports]] {
-        if {$net in [concat $supplies $top_pins $bottom_pins]} continue
-        if {$block in $row_blocks && [has_port $bank_block $net]} {
-            if {$net ni $bias_nets} {lappend bias_nets $net}
-        } elseif {$block ne $bank_block} {
-            fail "$block port $net has no partner in the core"
-        }
-    }
-}
-foreach net [dict keys [dict get $info($bank_block) ports]] {
-    if {$net ni [concat $supplies $bottom_pins $bias_nets]} {
-        fail "$bank_block port $net has no partner in the core"
-    }
-}
-set slot_nets {}
-set lower_nets {}
-foreach net $bias_nets {
-    set bank_end($net) [port_edge $bank_block $net {top bottom}]
-    if {[lindex $bank_end($net) 0] eq "bottom"} {
-        lappend slot_nets $net
-        lappend lower_nets $net
-    }
-}
-foreach net $bottom_pins {
-    set bank_end($net) [port_edge $bank_block $net {bottom left}]
-    if {[lindex $bank_end($net) 0] eq "left"} {lappend slot_nets $net}
-}
+# Stack the floor from the bottom: lower row, supply buses, bias tracks, stage row
+set lower_y [expr {$pin_len + $space}]
+set lower_top [expr {$lower_y + max($height(mirror_bank), $height(decap))}]
+set bus_y(vdd) [expr {$lower_top + $space}]
+set bus_y(vss) [expr {$bus_y(vdd) + $bus_w + $space}]
+set track_y0 [expr {$bus_y(vss) + $bus_w + $space + $bias_pitch / 2.0}]
+set row_y [expr {$track_y0 + [llength $bias_nets] * $bias_pitch + $space}]
 
-# Choose the edge where each block's rails are tied
-foreach block $blocks {
-    set prefer [expr {$block eq $side_block ? {left right} : {right left}}]
-    set sides($block) {}
-    foreach net $supplies {
-        if {![has_port $block $net]} {fail "$block has no $net port"}
-        set tie($block,$net) {}
-        foreach side $prefer {
-            foreach shape [dict get [dict get $info($block) ports] $net] {
-                if {$side in [edges $block $shape]} {lappend tie($block,$net) [list $side $shape]}
-            }
-            if {[llength $tie($block,$net)] > 0} {
-                if {$side ni $sides($block)} {lappend sides($block) $side}
-                break
-            }
-        }
-        if {[llength $tie($block,$net)] == 0} {fail "$block has no $net rail at its left or right edge"}
-    }
-}
-
-# Place the stage row from the left
-set pair_w [expr {2 * $strap_w + $space}]
-set channel_w [expr {$space + [llength $slot_nets] * $bias_pitch}]
-set lower_h [expr {$space + [llength $lower_nets] * $bias_pitch + $space + $stub_len}]
-set bank_y $lower_h
-set bus_y(vss) [expr {$bank_y + $height($bank_block) + $space + $stub_len}]
-set bus_y(vdd) [expr {$bus_y(vss) + $bus_w + $space}]
-set track_y0 [expr {$bus_y(vdd) + $bus_w + $space + $bias_pitch / 2.0}]
-set row_y [expr {$track_y0 + [llength $bias_nets] * $bias_pitch + $space + $stub_len}]
-
-proc place_group {block x y} {
-    global pair origin width pair_w space sides
-    if {"left" in $sides($block)} {
-        set pair($block,left) $x
-        set x [expr {$x + $pair_w + $space}]
-    }
-    set origin($block) [list $x $y]
-    set x [expr {$x + $width($block) + $space}]
-    if {"right" in $sides($block)} {
-        set pair($block,right) $x
-        set x [expr {$x + $pair_w + $space}]
-    }
-    return $x
-}
-
+# Place the stage row from the left edge
 set x 0.0
-set row_top 0.0
 foreach block $row_blocks {
-    set x [place_group $block $x $row_y]
-    set row_top [expr {max($row_top, $row_y + $height($block))}]
+    set origin($block) [list $x $row_y]
+    set x [expr {$x + $width($block) + $block_gap}]
 }
-set row_right $x
+set core_right [expr {$x - $block_gap}]
 
-# Place the bank clear of the stage straps, which share the bus region
-set bank_x [expr {$channel_w + $space}]
-while 1 {
-    set bank_right [place_group $bank_block $bank_x $bank_y]
-    set shift 0.0
-    foreach side $sides($bank_block) {
-        set p $pair($bank_block,$side)
-        foreach block $row_blocks {
-            foreach row_side $sides($block) {
-                set q $pair($block,$row_side)
-                if {$p < $q + $pair_w + $space && $q < $p + $pair_w + $space} {
-                    set shift [expr {max($shift, $q + $pair_w + $space - $p)}]
-                }
-            }
-        }
-    }
-    if {$shift == 0.0} break
-    set bank_x [expr {$bank_x + $shift}]
+# Place the bank under the cascode and the decoupling beside it, with the supply pins between
+set pin_channel [expr {2 * $pin_w + 3 * $space}]
+lassign $origin(cascode_stage) cascode_x
+set bank_x [expr {max($block_gap, $cascode_x + ($width(cascode_stage) - $width(mirror_bank)) / 2.0)}]
+set decap_x [expr {$bank_x + $width(mirror_bank) + $pin_channel}]
+if {$decap_x + $width(decap) > $core_right} {
+    set decap_x [expr {$core_right - $width(decap)}]
+    set bank_x [expr {$decap_x - $pin_channel - $width(mirror_bank)}]
 }
-set core_right [place_group $side_block [expr {max($row_right, $bank_right)}] 0.0]
+set origin(mirror_bank) [list $bank_x [expr {$lower_top - $height(mirror_bank)}]]
+set origin(decap) [list $decap_x $lower_y]
 
 load lna_core
 foreach block $blocks {
@@ -274,209 +215,211 @@ foreach block $blocks {
     puts [format "lna_core: %s placed at %.3f %.3f um" $block $ox $oy]
 }
 
-# Move a block's shape into core coordinates
-proc placed {block shape} {
-    lassign $shape layer x1 y1 x2 y2
-    set dx $::shift_x($block)
-    set dy $::shift_y($block)
-    list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+# Raise the coil and output ports to the top edge on metal5
+# A port that two stages share (fol_g) is first joined on metal4 above the row.
+set row_top 0.0
+foreach block $row_blocks {
+    set row_top [expr {max($row_top, $row_y + $height($block))}]
+}
+set join_y [expr {$row_top + $rf_w + 2 * $space + $rf_w / 2.0}]
+set core_top [expr {$join_y + $rf_w + $space + $pin_len}]
+set hw [expr {$rf_w / 2.0}]
+foreach net $top_pins {
+    set ends {}
+    foreach block $row_blocks {
+        if {[has_port $block $net]} {lappend ends {*}[ports_on $block $net top]}
+    }
+    if {[llength $ends] == 0} {fail "no stage has a $net port"}
+    set shared [expr {[llength $ends] > 1}]
+    set xs {}
+    foreach shape $ends {
+        lassign $shape layer x1 y1 x2 y2
+        set top [expr {$shared ? $join_y + $hw : $y2 + $rf_w}]
+        rect metal4 $x1 [expr {$y2 - 0.1}] $x2 $top
+        lappend xs [center_x $shape]
+        set half($net) [expr {max($x2 - $x1, $rf_w) / 2.0}]
+        set lift [expr {$top - $rf_w}]
+    }
+    set xc [lindex $xs end]
+    set x1 [expr {$xc - $half($net)}]
+    set x2 [expr {$xc + $half($net)}]
+    if {$shared} {
+        # Join the stages' ports on metal4, under the other pins' metal5 risers
+        rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$join_y - $hw}] [tcl::mathfunc::max {*}$xs] [expr {$join_y + $hw}]
+    }
+    stack metal4 metal5 $x1 $lift $x2 [expr {$lift + $rf_w}]
+    rect metal5 $x1 $lift $x2 $core_top
+    if {[dict exists $path_ma $net]} {
+        set current [dict get $path_ma $net]
+        set cuts [via4_cuts $x1 $lift $x2 [expr {$lift + $rf_w}]]
+        puts [format "em %s riser: %.1f mA, %d via4 cuts, %.2f mA a cut, limit 2.49, %.0f %%" \
+            $net $current $cuts [expr {$current / $cuts}] [expr {100 * $current / $cuts / 2.49}]]
+        puts [format "em %s riser: %.1f mA, met4 %.2f um wide, limit 6.80, %.0f %%" \
+            $net $current [expr {$x2 - $x1}] [expr {100 * $current / ($x2 - $x1) / 6.8}]]
+    }
+    set pin_box($net) [list metal5 $x1 [expr {$core_top - $pin_len}] $x2 $core_top]
 }
 
-# Run a bottom port down to a met2 wire ending at y_end
-proc drop {shape y_end} {
-    global stub_len bias_w
-    lassign $shape layer x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set half [expr {min($x2 - $x1, $bias_w) / 2.0}]
-    set y_stub [expr {$y1 - $stub_len}]
-    rect $layer [expr {$xc - $half}] [expr {$y1 + 0.1}] [expr {$xc + $half}] $y_stub
-    if {$layer ne "metal2"} {pad $layer metal2 $xc $y_stub}
-    rect metal2 [expr {$xc - $bias_w / 2.0}] $y_stub [expr {$xc + $bias_w / 2.0}] $y_end
-    return $xc
-}
-
-# Run a top port up to a met2 wire ending at y_end
-proc rise {shape y_end} {
-    global stub_len bias_w
-    lassign $shape layer x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set half [expr {min($x2 - $x1, $bias_w) / 2.0}]
-    set y_stub [expr {$y2 + $stub_len}]
-    rect $layer [expr {$xc - $half}] [expr {$y2 - 0.1}] [expr {$xc + $half}] $y_stub
-    if {$layer ne "metal2"} {pad $layer metal2 $xc $y_stub}
-    rect metal2 [expr {$xc - $bias_w / 2.0}] $y_stub [expr {$xc + $bias_w / 2.0}] $y_end
-    return $xc
-}
-
-# Run a left port out to a met2 wire at x_end that falls to y_end
-proc sidestep {shape x_end y_end} {
-    global stub_len bias_w
-    lassign $shape layer x1 y1 x2 y2
-    set yc [expr {($y1 + $y2) / 2.0}]
-    set half [expr {min($y2 - $y1, $bias_w) / 2.0}]
-    set x_stub [expr {$x1 - $stub_len}]
-    rect $layer [expr {$x1 + 0.1}] [expr {$yc - $half}] $x_stub [expr {$yc + $half}]
-    if {$layer ne "metal3"} {pad $layer metal3 $x_stub $yc}
-    rect metal3 $x_stub [expr {$yc - $bias_w / 2.0}] $x_end [expr {$yc + $bias_w / 2.0}]
-    pad metal3 metal2 $x_end $yc
-    rect metal2 [expr {$x_end - $bias_w / 2.0}] $yc [expr {$x_end + $bias_w / 2.0}] $y_end
-}
-
-proc track {xs yc} {
-    set half [expr {$::bias_w / 2.0}]
-    set reach [expr {$::bias_pad / 2.0}]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$yc - $half}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$yc + $half}]
-}
-
-proc slot_x {net} {
-    expr {$::space + ([lsearch $::slot_nets $net] + 0.5) * $::bias_pitch}
-}
-
-# Route the bias nets over the bank, or around it through the left channel
-set index 0
-foreach net $bias_nets {
-    set upper_y [expr {$track_y0 + $index * $bias_pitch}]
-    set upper_xs {}
+# Take the stages' ground rails to the core's side edges as pins
+foreach net $rail_grounds {
     foreach block $row_blocks {
         if {![has_port $block $net]} continue
-        set shape [placed $block [lindex [port_edge $block $net bottom] 1]]
-        set xc [drop $shape $upper_y]
-        pad metal2 metal3 $xc $upper_y
-        lappend upper_xs $xc
+        set side [expr {$net eq "vss_in" ? "left" : "right"}]
+        set shape [lindex [ports_on $block $net $side] 0]
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "metal5"} {fail "$block port $net is not on metal5"}
+        set pin_box($net) $shape
+        set rail($net) $shape
     }
-    lassign $bank_end($net) edge shape
-    set shape [placed $bank_block $shape]
-    if {$edge eq "top"} {
-        set xc [rise $shape $upper_y]
-        pad metal2 metal3 $xc $upper_y
-        lappend upper_xs $xc
-    } else {
-        set lower_y [expr {$space + ([lsearch $lower_nets $net] + 0.5) * $bias_pitch}]
-        set riser_x [slot_x $net]
-        set xc [drop $shape $lower_y]
-        pad metal2 metal3 $xc $lower_y
-        track [list $riser_x $xc] $lower_y
-        rect metal2 [expr {$riser_x - $bias_w / 2.0}] $lower_y [expr {$riser_x + $bias_w / 2.0}] $upper_y
-        pad metal2 metal3 $riser_x $lower_y
-        pad metal2 metal3 $riser_x $upper_y
-        lappend upper_xs $riser_x
+}
+
+# Route the bias lines from the bank's top edge over tracks under the row
+set index 0
+foreach net $bias_nets {
+    set track_y [expr {$track_y0 + $index * $bias_pitch}]
+    set xs {}
+    foreach shape [ports_on mirror_bank $net top] {
+        lassign $shape layer x1 y1 x2 y2
+        set xc [center_x $shape]
+        rect metal2 [expr {$xc - $bias_w / 2.0}] [expr {$y2 - 0.1}] [expr {$xc + $bias_w / 2.0}] [expr {$track_y + 0.5}]
+        stack metal2 metal3 [expr {$xc - 0.5}] [expr {$track_y - 0.5}] [expr {$xc + 0.5}] [expr {$track_y + 0.5}]
+        lappend xs $xc
+        break
     }
-    track $upper_xs $upper_y
+    foreach block $row_blocks {
+        if {![has_port $block $net]} continue
+        set shape [lindex [ports_on $block $net bottom] 0]
+        lassign $shape layer x1 y1 x2 y2
+        set xc [center_x $shape]
+        rect metal2 [expr {$xc - $bias_w / 2.0}] [expr {$track_y - 0.5}] [expr {$xc + $bias_w / 2.0}] [expr {$y1 + 0.1}]
+        stack metal2 metal3 [expr {$xc - 0.5}] [expr {$track_y - 0.5}] [expr {$xc + 0.5}] [expr {$track_y + 0.5}]
+        lappend xs $xc
+    }
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$track_y - $bias_w / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] [expr {$track_y + $bias_w / 2.0}]
     incr index
 }
 
-# Bring the mode and reference ports to the bottom edge
+# Bring the mode and reference ports down to the bottom edge
 foreach net $bottom_pins {
-    lassign $bank_end($net) edge shape
-    set shape [placed $bank_block $shape]
-    if {$edge eq "bottom"} {
-        set xc [drop $shape 0.0]
-    } else {
-        set xc [slot_x $net]
-        sidestep $shape $xc 0.0
-    }
-    set half [expr {$bias_w / 2.0}]
-    set pin_box($net) [list metal2 [expr {$xc - $half}] 0.0 [expr {$xc + $half}] $pin_len]
+    set shape [lindex [ports_on mirror_bank $net bottom] 0]
+    lassign $shape layer x1 y1 x2 y2
+    set xc [center_x $shape]
+    rect metal2 [expr {$xc - $bias_w / 2.0}] 0.0 [expr {$xc + $bias_w / 2.0}] [expr {$y1 + 0.1}]
+    set pin_box($net) [list metal2 [expr {$xc - $bias_w / 2.0}] 0.0 [expr {$xc + $bias_w / 2.0}] $pin_len]
 }
 
-# Raise the coil and output ports to the top edge
-set conv_y [expr {$row_top + $stub_len + $rf_w / 2.0}]
-set jumpers 0
-foreach net $top_pins {
-    set ends($net) {}
-    foreach block $row_blocks {
+# Draw the supply buses on metal5 between the lower row and the tracks
+set bus_x1 [lindex $origin(mirror_bank) 0]
+set bus_x2 [expr {[lindex $origin(decap) 0] + $width(decap)}]
+foreach block $row_blocks {
+    foreach net $supplies {
         if {[has_port $block $net]} {
-            lappend ends($net) [placed $block [lindex [port_edge $block $net top] 1]]
+            foreach shape [ports_on $block $net bottom] {
+                set bus_x1 [expr {min($bus_x1, [lindex $shape 1])}]
+                set bus_x2 [expr {max($bus_x2, [lindex $shape 3])}]
+            }
         }
     }
-    if {[llength $ends($net)] == 0} {fail "no block has a $net port"}
-    if {[llength $ends($net)] > 1} {
-        incr jumpers
-        set join_y($net) [expr {$conv_y + $jumpers * ($rf_w + $space)}]
-    } else {
-        set join_y($net) $conv_y
-    }
-}
-set side_top [expr {[lindex $origin($side_block) 1] + $height($side_block)}]
-set core_top [expr {max($conv_y + $jumpers * ($rf_w + $space) + $rf_w / 2.0 + $space + $pin_len, $side_top)}]
-set hw [expr {$rf_w / 2.0}]
-foreach net $top_pins {
-    set y $join_y($net)
-    set shared [expr {[llength $ends($net)] > 1}]
-    set xs {}
-    foreach shape $ends($net) {
-        lassign $shape layer x1 y1 x2 y2
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set half [expr {max($x2 - $x1, $rf_w) / 2.0}]
-        rect $layer $x1 [expr {$y2 - 0.1}] $x2 $y
-        stack $layer [expr {$shared ? "metal4" : "metal5"}] \
-            [expr {$xc - $half}] [expr {$y - $hw}] [expr {$xc + $half}] [expr {$y + $hw}]
-        lappend xs $xc
-    }
-    # Join a port shared by two stages on met4, under the met5 pin risers
-    if {$shared} {
-        rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$y - $hw}] [tcl::mathfunc::max {*}$xs] [expr {$y + $hw}]
-        stack metal4 metal5 [expr {$xc - $half}] [expr {$y - $hw}] [expr {$xc + $half}] [expr {$y + $hw}]
-    }
-    rect metal5 [expr {$xc - $half}] $y [expr {$xc + $half}] $core_top
-    set pin_box($net) [list metal5 [expr {$xc - $half}] [expr {$core_top - $pin_len}] [expr {$xc + $half}] $core_top]
-}
-
-# Draw the supply buses
-set bus_right 0.0
-foreach name [array names pair] {
-    set bus_right [expr {max($bus_right, $pair($name) + $pair_w)}]
 }
 foreach net $supplies {
-    rect metal5 0 $bus_y($net) $bus_right [expr {$bus_y($net) + $bus_w}]
-    set pin_box($net) [list metal5 0 $bus_y($net) $bus_right [expr {$bus_y($net) + $bus_w}]]
+    rect metal5 $bus_x1 $bus_y($net) $bus_x2 [expr {$bus_y($net) + $bus_w}]
 }
 
-# Tie every block's rails to its own strap pair, vdd on the strap nearer the block
-foreach block $blocks {
+# Drop each stage's supply ports onto their bus on metal4
+foreach block $row_blocks {
     foreach net $supplies {
-        set spans($block,$net) {}
-    }
-    foreach net $supplies {
-        foreach end $tie($block,$net) {
-            lassign $end side shape
-            lassign [placed $block $shape] layer x1 y1 x2 y2
-            set near [expr {$net eq "vdd"}]
-            if {$side eq "right"} {
-                set sx1 [expr {$pair($block,right) + ($near ? 0 : $strap_w + $space)}]
-                set sx2 [expr {$sx1 + $strap_w}]
-                rect $layer [expr {$x2 - 0.1}] $y1 $sx2 $y2
-            } else {
-                set sx1 [expr {$pair($block,left) + ($near ? $strap_w + $space : 0)}]
-                set sx2 [expr {$sx1 + $strap_w}]
-                rect $layer $sx1 $y1 [expr {$x1 + 0.1}] $y2
-            }
-            stack $layer metal4 $sx1 $y1 $sx2 $y2
-            lappend spans($block,$net) [list $sx1 $sx2 $y1 $y2]
-        }
-    }
-    foreach net $supplies {
-        foreach strap [lsort -unique [lmap span $spans($block,$net) {lrange $span 0 1}]] {
-            lassign $strap sx1 sx2
-            set ys [list $bus_y($net) [expr {$bus_y($net) + $bus_w}]]
-            foreach span $spans($block,$net) {
-                if {[lrange $span 0 1] eq $strap} {lappend ys {*}[lrange $span 2 3]}
-            }
-            rect metal4 $sx1 [tcl::mathfunc::min {*}$ys] $sx2 [tcl::mathfunc::max {*}$ys]
-            stack metal4 metal5 $sx1 $bus_y($net) $sx2 [expr {$bus_y($net) + $bus_w}]
+        if {![has_port $block $net]} continue
+        foreach shape [ports_on $block $net bottom] {
+            lassign $shape layer x1 y1 x2 y2
+            rect metal4 $x1 $bus_y($net) $x2 [expr {$y1 + 0.1}]
+            stack metal4 metal5 $x1 $bus_y($net) $x2 [expr {$bus_y($net) + $bus_w}]
+            set drop($block,$net) [list $x1 $x2 [expr {$y1 - $bus_y($net) - $bus_w}]]
         }
     }
 }
+
+# Take the buses down to the core's supply pins between the bank and the decoupling
+# The vss strap crosses the vdd bus on metal3 and metal4, and runs on metal3 to
+# metal5 below it.
+set channel_x1 [expr {[lindex $origin(mirror_bank) 0] + $width(mirror_bank) + $space}]
+set pin_x(vdd) $channel_x1
+set pin_x(vss) [expr {$channel_x1 + $pin_w + $space}]
+rect metal5 $pin_x(vdd) 0.0 [expr {$pin_x(vdd) + $pin_w}] [expr {$bus_y(vdd) + $bus_w}]
+set vss_x1 $pin_x(vss)
+set vss_x2 [expr {$pin_x(vss) + $pin_w}]
+stack metal3 metal5 $vss_x1 0.0 $vss_x2 [expr {$bus_y(vdd) - $space}]
+stack metal3 metal4 $vss_x1 [expr {$bus_y(vdd) - $space}] $vss_x2 $bus_y(vss)
+stack metal3 metal5 $vss_x1 $bus_y(vss) $vss_x2 [expr {$bus_y(vss) + $bus_w}]
+foreach net $supplies {
+    set pin_box($net) [list metal5 $pin_x($net) 0.0 [expr {$pin_x($net) + $pin_w}] $pin_len]
+}
+
+# Tie the bank's rails to the pin straps from its right edge
+# The vss rail passes under the vdd strap on metal4.
+foreach net $supplies {
+    set shape [lindex [ports_on mirror_bank $net right] 0]
+    lassign $shape layer x1 y1 x2 y2
+    if {$layer ne "metal4"} {fail "mirror_bank port $net is not on metal4"}
+    set reach [expr {$net eq "vdd" ? $pin_x(vdd) + $pin_w : $vss_x2}]
+    rect metal4 [expr {$x2 - 0.1}] $y1 $reach $y2
+    if {$net eq "vdd"} {stack metal4 metal5 $pin_x(vdd) $y1 [expr {$pin_x(vdd) + $pin_w}] $y2}
+}
+
+# Tie the decoupling to the buses
+# Its vdd is a metal5 sheet over the whole block, which reaches up to the vdd
+# bus. Its vss rail rises on metal3 straps under that sheet to the vss bus, and
+# joins the vss strap at its left end.
+lassign $origin(decap) decap_x1 decap_y1
+set decap_x2 [expr {$decap_x1 + $width(decap)}]
+set decap_top [expr {$decap_y1 + $height(decap)}]
+rect metal5 $decap_x1 [expr {$decap_top - 1.0}] $decap_x2 [expr {$bus_y(vdd) + 0.1}]
+set shape [placed decap [lindex [dict get [dict get $info(decap) ports] vss] 0]]
+lassign $shape layer x1 y1 x2 y2
+rect metal4 $vss_x2 $y1 [expr {$x1 + 0.1}] $y2
+set straps [expr {max(2, int($width(decap) / 30.0))}]
+set pitch [expr {($width(decap) - 2 * $space - $strap_w) / ($straps - 1)}]
+for {set k 0} {$k < $straps} {incr k} {
+    set sx1 [expr {$decap_x1 + $space + $k * $pitch}]
+    set sx2 [expr {$sx1 + $strap_w}]
+    rect metal3 $sx1 [expr {($y1 + $y2) / 2.0}] $sx2 [expr {$bus_y(vss) + $bus_w}]
+    stack metal3 metal5 $sx1 $bus_y(vss) $sx2 [expr {$bus_y(vss) + $bus_w}]
+}
+
+# Compute the middle ground's path from the cascode to its pin
+# Below the vdd bus the strap is metal3, metal4 and metal5 in parallel, and
+# metal3 with metal4 where it crosses the bus.
+lassign $drop(cascode_stage,vss) x1 x2 drop_len
+set drop_w [expr {$x2 - $x1}]
+set drop_cuts [via4_cuts $x1 $bus_y(vss) $x2 [expr {$bus_y(vss) + $bus_w}]]
+set along [expr {abs(($x1 + $x2) / 2.0 - ($vss_x1 + $vss_x2) / 2.0)}]
+set stacked3 [expr {1.0 / (2 / 0.047 + 1 / 0.0285)}]
+set stacked2 [expr {0.047 / 2}]
+set crossing [expr {$bus_y(vss) + $bus_w / 2.0 - ($bus_y(vdd) - $space)}]
+set below [expr {$bus_y(vdd) - $space}]
+set ohms [expr {($drop_len + $bus_w / 2.0) / $drop_w * 0.047 + $via4_ohms / $drop_cuts + $along / $bus_w * 0.0285 \
+    + $crossing / $pin_w * $stacked2 + $below / $pin_w * $stacked3}]
+puts [format "ground path vss (assembly): %.4f ohm, %.1f sq metal4 drop, %d via4 cuts, %.1f sq metal5 bus, %.1f sq strap over the vdd bus, %.1f sq strap below it" \
+    $ohms [expr {($drop_len + $bus_w / 2.0) / $drop_w}] $drop_cuts [expr {$along / $bus_w}] [expr {$crossing / $pin_w}] [expr {$below / $pin_w}]]
+foreach net $supplies {
+    set current [dict get $path_ma $net]
+    puts [format "em %s pin strap: %.1f mA, met5 %.2f um wide, limit 10.17, %.0f %%" \
+        $net $current $pin_w [expr {100 * $current / $pin_w / 10.17}]]
+}
+puts [format "em cascode vss drop: 5.0 mA, %d via4 cuts, %.2f mA a cut, limit 2.49, %.0f %%" \
+    $drop_cuts [expr {5.0 / $drop_cuts}] [expr {100 * 5.0 / $drop_cuts / 2.49}]]
 
 # Label the core ports
 set number 1
 foreach net $core_ports {
+    if {![info exists pin_box($net)]} {fail "no pin drawn for $net"}
     box values {*}[lmap value [lrange $pin_box($net) 1 end] {format %.3fum $value}]
     label $net c [lindex $pin_box($net) 0]
     port make $number
-    if {$net in $supplies} {
-        port use [expr {$net eq "vdd" ? "power" : "ground"}]
+    if {$net eq "vdd"} {
+        port use power
+    } elseif {$net in {vss_in vss vss_out}} {
+        port use ground
     } else {
         port use signal
     }

@@ -96,14 +96,101 @@ proc res_unit {name device length} {
         top [extent $name m1 {-500 0 500 500}] bottom [extent $name m1 {-500 -500 500 0}]]
 }
 
-proc mos_unit {name device params diff_contact tap_contact} {
+# With gate_ends "both" every finger gets a poly contact at each end.
+# At l under 0.26 um the generator alternates the contacts, because two pads
+# side by side leave only 0.15 um of poly and local interconnect between them.
+# Its min_allc is lowered to draw every pad, and the pads of each end are then
+# merged into one poly, local interconnect and metal1 bar.
+# With contacts "split" the odd columns keep their contact, local interconnect
+# and metal1 in the upper part of the finger only and the even columns in the
+# lower part, for split_straps with up_parity 1.
+proc mos_unit {name device params diff_contact tap_contact {gate_ends one} {contacts full}} {
     global units
-    unit $name $device [dict merge {guard 1 viagt 80 viagb 80 viagl 80 viagr 80} $params]
+    set drawn [dict merge {guard 1 viagt 80 viagb 80 viagl 80 viagr 80} $params]
+    if {$gate_ends eq "both"} {
+        dict set drawn min_allc 0
+    }
+    if {$contacts eq "split"} {
+        dict set drawn viasrc -45
+        dict set drawn viadrn +45
+    }
+    unit $name $device $drawn
+    if {$gate_ends eq "both"} {
+        gate_bars $name
+    }
+    set columns [extent $name $diff_contact]
+    if {$contacts eq "split"} {
+        split_contacts $name $columns $diff_contact [dict get $params nf] [dict get $params w]
+    }
     set ring [extent $name $tap_contact]
     set ring_top [list -500 [expr {[lindex $ring 3] - 0.17}] 500 [lindex $ring 3]]
-    dict set units $name [dict create bbox [cell_box $name] columns [extent $name $diff_contact] \
+    dict set units $name [dict create bbox [cell_box $name] columns $columns \
         gate [extent $name pc {-500 0 500 500}] ring $ring ring_m1 [extent $name m1 $ring_top] \
-        nf [dict get $params nf] w [dict get $params w]]
+        nf [dict get $params nf] w [dict get $params w] gate_ends $gate_ends \
+        mcon [column_mcon $name $columns [dict get $params nf] [dict get $params w]]]
+}
+
+# Cut each diffusion contact back to its own half of the finger, plus 0.2 um
+# Adjacent columns then face each other with local interconnect over 0.56 um
+# instead of 2.04 um, and the coupling between them drops to about a fifth of
+# that of full columns. The far 0.8 um of each column is left without contact,
+# which adds roughly 15 ohm a column in the diffusion. The removed contact is
+# filled back with diffusion, and 0.08 um of local interconnect is left past the
+# cut end of the contact (li.5).
+proc split_contacts {name columns diff_contact nf w} {
+    set diffusion [string map {dc diff} $diff_contact]
+    lassign $columns x1 y1 x2 y2
+    set pitch [expr {($x2 - $x1 - 0.17) / $nf}]
+    set half [expr {$w / 2.0}]
+    load $name
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x1 + 0.085 + $i * $pitch}]
+        set keep [expr {$i % 2 ? 1 : -1}]
+        set cut [expr {-0.2 * $keep}]
+        set end [expr {-$keep * ($half + 0.1)}]
+        set_box [expr {$x - 0.1}] [expr {min($cut, $end)}] [expr {$x + 0.1}] [expr {max($cut, $end)}]
+        erase $diff_contact
+        erase li
+        set end [expr {-$keep * ($half - 0.06)}]
+        rect $diffusion [expr {$x - 0.085}] [expr {min($cut, $end)}] [expr {$x + 0.085}] [expr {max($cut, $end)}]
+        set end [expr {$cut - $keep * 0.08}]
+        rect li [expr {$x - 0.085}] [expr {min($cut, $end)}] [expr {$x + 0.085}] [expr {max($cut, $end)}]
+    }
+}
+
+# Merge the gate contact pads along each end of a row
+proc gate_bars {name} {
+    foreach window {{-500 0 500 500} {-500 -500 500 0}} {
+        lassign [extent $name pc $window] x1 y1 x2 y2
+        load $name
+        rect poly [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+        rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+        rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+    }
+}
+
+# Count the mcon cuts on the first even and the first odd diffusion column
+proc column_mcon {name columns nf w} {
+    lassign $columns x1 - x2 -
+    set pitch [expr {($x2 - $x1 - 0.17) / $nf}]
+    set counts {}
+    foreach index {0 1} {
+        set x [expr {$x1 + 0.085 + $index * $pitch}]
+        set found [extent $name mcon [list [expr {$x - 0.05}] [expr {-$w / 2.0}] [expr {$x + 0.05}] [expr {$w / 2.0}]]]
+        lappend counts [cut_count mcon {*}$found]
+    }
+    return $counts
+}
+
+# Count the cuts that Magic draws in a via box, rounding down
+proc cut_count {kind x1 y1 x2 y2} {
+    set rules {mcon {0.17 0.19 0} via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06} via4 {0.8 0.8 0.19}}
+    lassign [dict get $rules $kind] size space border
+    set count 1
+    foreach length [list [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]] {
+        set count [expr {$count * max(1, int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-6)))}]
+    }
+    return $count
 }
 
 proc unit_w {name} { global units; return [width [dict get $units $name bbox]] }
@@ -111,15 +198,32 @@ proc unit_h {name} { global units; return [height [dict get $units $name bbox]] 
 proc ring_w {name} { global units; return [expr {[width [dict get $units $name ring]] - 0.17}] }
 proc ring_h {name} { global units; return [height [dict get $units $name ring]] }
 
+# Mirror the recorded shapes of a unit about its vertical axis
+proc mirrored {info} {
+    dict for {key value} $info {
+        if {$key in {bbox mim plate strip top bottom columns gate ring ring_m1}} {
+            lassign $value x1 y1 x2 y2
+            dict set info $key [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+        }
+    }
+    return $info
+}
+
 # Place a unit with its bounding box lower-left corner at x y, and return its shapes
-proc place {name x y} {
+# With orient "mirror" the unit is flipped left to right first.
+proc place {name x y {orient ""}} {
     global units
     set info [dict get $units $name]
+    set flip {}
+    if {$orient eq "mirror"} {
+        set info [mirrored $info]
+        set flip h
+    }
     lassign [dict get $info bbox] box_x1 box_y1
     set dx [grid [expr {$x - $box_x1}]]
     set dy [grid [expr {$y - $box_y1}]]
     box values 0 0 0 0
-    getcell $name child 0 0 parent [um $dx] [um $dy]
+    getcell $name {*}$flip child 0 0 parent [um $dx] [um $dy]
     set placed [dict create origin [list $dx $dy]]
     foreach key {bbox mim plate strip top bottom} {
         if {[dict exists $info $key]} {
@@ -210,6 +314,86 @@ proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
         tie_x1 [expr {$cx + $tie_x1}] tie_x2 [expr {$cx + $tie_x2}] \
         ring_b [expr {$cy + $ring_y1 + 0.085}] ring_t [expr {$cy + $ring_y2 - 0.085}] \
         join_x1 $join_x1 join_x2 $join_x2 join_y1 [expr {$cy - $gate_high}] join_y2 [expr {$cy + $gate_high}]]
+}
+
+# Strap an RF MOS row with its two diffusion nets led away on opposite sides
+# Columns of parity up_parity rise on metal3 stubs to cy + up_ext and the others
+# fall to cy - down_ext, each through via1 and via2 in its own half of the
+# finger, so the two nets face each other only where the stub ends meet. Draw
+# the unit with contacts "split" (and up_parity 1) to cut its contacts and
+# metal1 columns to the same halves. The gate bars at both finger ends are
+# joined on metal2 at both ends of the row, outside the guard ring.
+proc split_straps {name cx cy up_parity up_ext down_ext} {
+    global units
+    set info [dict get $units $name]
+    set nf [dict get $info nf]
+    set half [expr {[dict get $info w] / 2.0}]
+    lassign [dict get $info columns] column_x1 - column_x2 -
+    set x0 [expr {$cx + $column_x1 + 0.085}]
+    set xn [expr {$cx + $column_x2 - 0.085}]
+    set pitch [expr {($xn - $x0) / $nf}]
+    lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set ring_l [expr {$cx + $ring_x1 + 0.085}]
+    set ring_r [expr {$cx + $ring_x2 - 0.085}]
+
+    # Lift every column in its own half and run its stub out of the row
+    set up_count 0
+    set down_count 0
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {($i % 2) == $up_parity} {
+            set sign 1
+            set end [expr {$cy + $up_ext}]
+            incr up_count
+        } else {
+            set sign -1
+            set end [expr {$cy - $down_ext}]
+            incr down_count
+        }
+        set inner [expr {$cy + $sign * 0.15}]
+        set outer [expr {$cy + $sign * ($half - 0.15)}]
+        set near [expr {$cy + $sign * 0.25}]
+        set start [expr {$cy + $sign * 0.225}]
+        via via1 [expr {$x - 0.14}] [expr {min($inner, $outer)}] [expr {$x + 0.14}] [expr {max($inner, $outer)}]
+        via via2 [expr {$x - 0.14}] [expr {min($near, $outer)}] [expr {$x + 0.14}] [expr {max($near, $outer)}]
+        rect m3 [expr {$x - 0.19}] [expr {min($start, $end)}] [expr {$x + 0.19}] [expr {max($start, $end)}]
+    }
+
+    # Collect the gate contacts on metal2 bars joined at both row ends
+    lassign [dict get $info gate] - gate_y1 - -
+    set gate_low [expr {$gate_y1 - 0.03}]
+    set gate_high [expr {$gate_low + 0.335}]
+    set pad_x1 [expr {$x0 + $pitch / 2.0 - 0.13}]
+    set pad_x2 [expr {$xn - $pitch / 2.0 + 0.13}]
+    set left_x1 [expr {$ring_l - 1.6}]
+    set left_x2 [expr {$ring_l - 0.6}]
+    set right_x1 [expr {$ring_r + 0.6}]
+    set right_x2 [expr {$ring_r + 1.6}]
+    foreach sign {1 -1} {
+        set y1 [expr {$cy + $sign * $gate_low}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.31)}]
+        rect m1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        set y1 [expr {$cy + $sign * ($gate_low + 0.025)}]
+        set y2 [expr {$cy + $sign * ($gate_low + 0.285)}]
+        via via1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        set y1 [expr {$cy + $sign * ($gate_low - 0.025)}]
+        rect m2 $left_x1 [expr {min($y1, $cy + $sign * $gate_high)}] $right_x2 [expr {max($y1, $cy + $sign * $gate_high)}]
+    }
+    rect m2 $left_x1 [expr {$cy - $gate_high}] $left_x2 [expr {$cy + $gate_high}]
+    rect m2 $right_x1 [expr {$cy - $gate_high}] $right_x2 [expr {$cy + $gate_high}]
+
+    lassign [dict get $info ring_m1] tie_x1 - tie_x2 -
+    lassign [dict get $info mcon] even_mcon odd_mcon
+    set via1_cuts [cut_count via1 0 $inner 0.28 $outer]
+    set via2_cuts [cut_count via2 0 $near 0.28 $outer]
+    return [dict create x0 $x0 xn $xn pitch $pitch ring_l $ring_l ring_r $ring_r \
+        tie_x1 [expr {$cx + $tie_x1}] tie_x2 [expr {$cx + $tie_x2}] \
+        ring_b [expr {$cy + $ring_y1 + 0.085}] ring_t [expr {$cy + $ring_y2 - 0.085}] \
+        join_x1 $left_x1 join_x2 $left_x2 right_x1 $right_x1 right_x2 $right_x2 \
+        join_y1 [expr {$cy - $gate_high}] join_y2 [expr {$cy + $gate_high}] \
+        up_count $up_count down_count $down_count stub_w 0.38 \
+        up_mcon [expr {$up_parity ? $odd_mcon : $even_mcon}] down_mcon [expr {$up_parity ? $even_mcon : $odd_mcon}] \
+        via1_cuts $via1_cuts via2_cuts $via2_cuts]
 }
 
 # Check the block and write it with its unit cells

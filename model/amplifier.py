@@ -7,7 +7,7 @@ import skrf
 
 from model import blocks
 from model.blocks import BlockError
-from model.lumped import BOLTZMANN, Nodes, coil, read_coils, read_shunt_capacitors, tcoil
+from model.lumped import BOLTZMANN, GROUNDS, Nodes, coil, read_coils, read_shunt_capacitors, tcoil
 
 T0 = 290.0
 Z0 = 50.0
@@ -137,7 +137,7 @@ class Amplifier:
                     for name, (first, second, inductance) in self.coils.items() if name != "tcoil"]
         elements.append(([a_start, a_end, b_end], tcoil(self.frequency, half_a, half_b, coupling)))
         for ends, admittance in elements:
-            ends = [None if end == "vss" else end for end in ends]
+            ends = [None if end in GROUNDS else end for end in ends]
             if all(end is None or end in nodes.names for end in ends) and number == min(OWNER[end] for end in ends if end):
                 nodes.add_passive(ends, admittance, self.kelvin)
 

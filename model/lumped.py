@@ -19,12 +19,21 @@ def spice_number(word):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
+SIGNAL_COILS = ["ls", "ld1", "lg"]
+GROUNDS = ("vss_in", "vss", "vss_out", "0")
+
+
 def read_coils(path):
-    """The coils of the coils subcircuit: each single coil's nodes and L, and the T-coil's halves and k."""
+    """The signal path's coils: each single coil's nodes and L, and the T-coil's halves and k.
+
+    The follower's supply choke is left out, since the model's core pin data
+    are measured with it in place.
+    """
     text = Path(path).read_text()
     coils = {}
-    for name, first, second, value in re.findall(r"(?im)^x(\w+)\s+(\w+)\s+(\w+)\s+vss\s+coil\s+l=(\S+)", text):
-        coils[name.lower()] = (first, second, spice_number(value))
+    for name, first, second, value in re.findall(r"(?im)^x(\w+)\s+(\w+)\s+(\w+)\s+vss\w*\s+coil\s+l=(\S+)", text):
+        if name.lower() in SIGNAL_COILS:
+            coils[name.lower()] = (first, second, spice_number(value))
     # follow each half through its loss resistor to its far end
     halves = {}
     for name, first, middle, value in re.findall(r"(?im)^(lt[ab])\s+(\w+)\s+(\w+)\s+(\S+)", text):
@@ -33,7 +42,7 @@ def read_coils(path):
             raise BlockError(f"{path}: no loss resistor after {name}")
         halves[name.lower()] = (first, loss[1], spice_number(value))
     coupling = re.search(r"(?im)^kt\s+(\w+)\s+(\w+)\s+(\S+)", text)
-    for name in ["ls", "ld1", "lg"]:
+    for name in SIGNAL_COILS:
         if name not in coils:
             raise BlockError(f"{path}: no coil x{name}")
     if set(halves) != {"lta", "ltb"} or not coupling:
@@ -44,7 +53,7 @@ def read_coils(path):
     return coils
 
 
-def read_shunt_capacitors(path, ground=("vss", "0")):
+def read_shunt_capacitors(path, ground=GROUNDS):
     """Capacitors from a node to ground in a netlist, summed by node."""
     shunts = {}
     for node, other, value in re.findall(r"(?im)^c\w+\s+(\w+)\s+(\w+)\s+(\S+)\s*$", Path(path).read_text()):

@@ -3,7 +3,7 @@
 .subckt cascode_stage cs_in cs_d td_r fol_g vbn_cs vb_cas vdd vss
 
 * input coupling and gate bias
-XCC cs_in g2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF in one unit, so that its bottom plate loads g2 little
+XCC g2 cs_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF in one unit, bottom plate on cs_in, which L_G drives
 XRBIAS vbn_cs g2 vss sky130_fd_pr__res_high_po_0p35 l=10  $ 11 kohm, light load on g2
 
 * gain device and cascode

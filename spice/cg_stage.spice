@@ -12,12 +12,13 @@ XCG3 g1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XM1 cg_d g1 rfin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=94 mult=94 ad=0.29 as=0.2983 pd=2.29 ps=2.355  $ 2.1 mA at tt, its gm trades NF at ss_hot against S11 at ff_cold
 
 * supply filter for L_D1
-* Without it, supply ripple at the bond resonance reaches M2's gate through
-* L_D1 and L_G, and the follower's current closes a loop through the bond
-* near 0.7 GHz (K fell to -10 at ff_cold).
-XRS1 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ three in parallel, 34 ohm, 0.07 V drop
-XRS2 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRS3 vdd cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51
+* The three units are in series so that the filter parts this stage's ground
+* from vdd by 300 ohm. With them in parallel (34 ohm), the output current that
+* returns through the other ground pins reached this one through vdd, and K
+* fell below 1 with the package's ground wires.
+XRS1 vdd rs_a vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ 300 ohm in three units, 0.6 V drop
+XRS2 rs_a rs_b vss sky130_fd_pr__res_high_po_5p73 l=0.51
+XRS3 rs_b cg_supply vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XCS1 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ four units, 7.3 pF
 XCS2 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS3 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -3,7 +3,7 @@
 .subckt decap vdd vss
 
 * damped units
-* The series resistors add up to about 4 ohm in series with 43 pF, which damps
+* The series resistors add up to about 8 ohm in series with 22 pF, which damps
 * the bond resonance with the bank near 0.7 GHz and the one with the bare
 * units near 1.5 GHz.
 XR1 vdd plate1 vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ about 100 ohm, mostly contact heads
@@ -30,37 +30,10 @@ XR11 vdd plate11 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC11 plate11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XR12 vdd plate12 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 XC12 plate12 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR13 vdd plate13 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC13 plate13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR14 vdd plate14 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC14 plate14 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR15 vdd plate15 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC15 plate15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR16 vdd plate16 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC16 plate16 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR17 vdd plate17 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC17 plate17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR18 vdd plate18 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC18 plate18 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR19 vdd plate19 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC19 plate19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR20 vdd plate20 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC20 plate20 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR21 vdd plate21 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC21 plate21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR22 vdd plate22 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC22 plate22 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR23 vdd plate23 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC23 plate23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XR24 vdd plate24 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XC24 plate24 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* bare units hold the supply below 3 ohm in the band
-XC25 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC26 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC27 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC28 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC29 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC30 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* bare units hold the supply low in the band
+XC13 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC14 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC15 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends decap

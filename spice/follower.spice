@@ -1,6 +1,6 @@
 * Source follower output stage
 
-.subckt follower fol_g rfout vb_fol vbn_fol vdd vss
+.subckt follower fol_g rfout fol_d vb_fol vbn_fol vss
 
 * AC coupling and gate bias
 XCF1 fol_g fg sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 2 pF in two units, many times M4's gate
@@ -15,18 +15,10 @@ XM4 fol_d g4 fs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=60 mult=60 ad=0.29 as=0
 XM5 fs vbn_fol vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=160 mult=160 ad=0.29 as=0.2936 pd=2.29 ps=2.319  $ long for a 2% mirror
 XCSINK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, holds the sink gate against drain feedthrough
 
-* drain filter
-* The follower's signal current would otherwise flow in the bond wire, and the
-* supply ripple returns to fol_g through R_D. That loop made the output port
-* negative near 0.6 GHz at ff_cold.
-XRFD1 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51  $ eight in parallel, 13 ohm, 0.1 V drop
-XRFD2 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRFD3 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRFD4 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRFD5 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRFD6 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRFD7 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
-XRFD8 vdd fol_d vss sky130_fd_pr__res_high_po_5p73 l=0.51
+* drain decoupling
+* The drain is fed from vdd through the supply choke outside the core, so the
+* output current closes through this stage's own ground pin, and no share of
+* it reaches vdd and the other stages' grounds.
 XCFD1 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ six units, 11 pF
 XCFD2 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFD3 fol_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,6 +1,6 @@
 * Bias mirror bank
 
-.subckt mirror_bank iref hg vbn_cg vbn_cs vb_cas vb_fol vbn_fol vdd vss
+.subckt mirror_bank iref hg vbn_cg vbn_cs vb_cas vb_fol vbn_fol vdd vss_in vss vss_out
 
 * Invert the mode pin
 XMINVP hg_n hg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum inverter
@@ -17,13 +17,13 @@ XMPD pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 mult=16 ad
 * Replicate M1 at 1:47
 * The 1.01 kohm source resistor is 47 x the 21.5 ohm of L_S, so the replica sees
 * the same degeneration as M1.
-XMPCG cg_diode pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 mult=8 ad=0.3164 as=0.3164 pd=2.498 ps=2.498  $ 8 units, low-power current
-XMPCGH cg_switch pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 mult=5 ad=0.3071 as=0.3071 pd=2.425 ps=2.425  $ 5 units added in high gain
+XMPCG cg_diode pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=9 mult=9 ad=0.3164 as=0.3164 pd=2.498 ps=2.498  $ 9 units, low-power current
+XMPCGH cg_switch pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=7 mult=7 ad=0.3071 as=0.3071 pd=2.425 ps=2.425  $ 7 units added in high gain, since M1 sits 0.6 V lower behind R_S
 XMSCG cg_diode hg_n cg_switch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ small drop at the high-gain current
-XMRCG cg_diode cg_diode cg_source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ 2 of the 94 fingers of M1
-XRSCG cg_source vss vss sky130_fd_pr__res_high_po_2p85 l=7.64  $ 1.01 kohm
-XRFCG cg_diode vbn_cg vss sky130_fd_pr__res_high_po_0p69 l=40  $ 19 kohm filter
-XCFCG vbn_cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
+XMRCG cg_diode cg_diode cg_source vss_in sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ 2 of the 94 fingers of M1
+XRSCG cg_source vss_in vss_in sky130_fd_pr__res_high_po_2p85 l=7.64  $ 1.01 kohm
+XRFCG cg_diode vbn_cg vss_in sky130_fd_pr__res_high_po_0p69 l=40  $ 19 kohm filter
+XCFCG vbn_cg vss_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
 
 * Replicate M2 at 1:15.5
 * The replica is cascoded from the cascode level so that its drain sits at the
@@ -53,9 +53,9 @@ XCFCAS vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
 XMPSK sink_diode pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=15 mult=15 ad=0.3016 as=0.3016 pd=2.382 ps=2.382  $ 15 units, low-power current
 XMPSKH sink_switch pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=65 mult=65 ad=0.2974 as=0.2974 pd=2.349 ps=2.349  $ 65 units added in high gain
 XMSSK sink_diode hg_n sink_switch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=5 mult=5 ad=0.348 as=0.348 pd=2.748 ps=2.748  $ wide for the 163 uA that the sink leg adds in high gain
-XMRSK sink_diode sink_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435  $ 4 of the 160 fingers of M5, sized for 2 % matching
-XRFSK sink_diode vbn_fol vss sky130_fd_pr__res_high_po_0p69 l=40  $ 19 kohm filter
-XCFSK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
+XMRSK sink_diode sink_diode vss_out vss_out sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435  $ 4 of the 160 fingers of M5, sized for 2 % matching
+XRFSK sink_diode vbn_fol vss_out sky130_fd_pr__res_high_po_0p69 l=40  $ 19 kohm filter
+XCFSK vbn_fol vss_out sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
 
 * Set the follower level
 * XMLFOL shorts the lower resistor in high gain, as in the cascode level, so M4
@@ -63,11 +63,11 @@ XCFSK vbn_fol vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
 XMPFOL fol_diode pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 mult=4 ad=0.29 as=0.435 pd=2.29 ps=3.435  $ 4 units, low-power current
 XMPFOLH fol_switch pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ 2 units added in high gain
 XMSFOL fol_diode hg_n fol_switch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ small drop at the high-gain current
-XMRFOL fol_diode fol_diode fol_source vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 of the 60 fingers of M4
-XRFOL fol_source fol_lower vss sky130_fd_pr__res_high_po_0p69 l=130  $ 62 kohm, lifts M4 source for the output swing at 8 mA
-XRFOLL fol_lower vss vss sky130_fd_pr__res_high_po_0p69 l=25.7  $ 12.6 kohm, low power only
-XMLFOL fol_lower hg_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 mult=5 ad=0.348 as=0.348 pd=2.748 ps=2.748  $ well below the 13 kohm it shorts
-XRFFOL fol_diode vb_fol vss sky130_fd_pr__res_high_po_0p69 l=40  $ 19 kohm filter
-XCFFOL vb_fol vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
+XMRFOL fol_diode fol_diode fol_source vss_out sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 of the 60 fingers of M4
+XRFOL fol_source fol_lower vss_out sky130_fd_pr__res_high_po_0p69 l=130  $ 62 kohm, lifts M4 source for the output swing at 8 mA
+XRFOLL fol_lower vss_out vss_out sky130_fd_pr__res_high_po_0p69 l=25.7  $ 12.6 kohm, low power only
+XMLFOL fol_lower hg_buf vss_out vss_out sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 mult=5 ad=0.348 as=0.348 pd=2.748 ps=2.748  $ well below the 13 kohm it shorts
+XRFFOL fol_diode vb_fol vss_out sky130_fd_pr__res_high_po_0p69 l=40  $ 19 kohm filter
+XCFFOL vb_fol vss_out sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF filter
 
 .ends mirror_bank
