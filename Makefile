@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/klarwideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise p1db supply function stages model
+BENCHES := sparam noise p1db supply function stages decoupling model
 BLOCKS := cg_stage cascode_stage follower mirror_bank decap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -3,7 +3,7 @@ klarwideband datasheet
 
 klarwideband is a low-noise amplifier macro for the 3.1 to 4.8 GHz band of an ultra-wideband receiver, on SKY130. You feed it from a 50 ohm antenna or filter and it drives a 50 ohm load with at least 10 dB of gain across the band. A common-gate input stage with a dual-resonance load gives the input match, a cascode stage with an asymmetric T-coil load gives the gain, and a source follower drives the output. A self-biased beta multiplier sets every bias current, and the pin ``hg`` switches the bias between a high-gain and a low-power mode.
 
-The drawn core ``lna_core`` holds the three signal-path stages, the mirror bank and the decoupling. You add the beta multiplier ``bias_ref`` (not drawn yet) and five coils outside the core, which the core reaches through its pins on top metal.
+The drawn core ``lna_core`` holds the three signal-path stages, the mirror bank and the decoupling. You add the beta multiplier ``bias_ref`` (not drawn yet) and six coils outside the core, which the core reaches through its pins on top metal. The input stage, the middle (cascode, bank, decoupling and reference) and the follower each have a ground pin of their own, which you join only on the board.
 
 Pins
 ----
@@ -26,11 +26,17 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
+   * - vss_in
+     - ground
+     - input stage, beside rfin, with the return of L_S
    * - vss
      - ground
-     -
+     - cascode, mirror bank, decoupling and reference
+   * - vss_out
+     - ground
+     - follower, beside rfout
 
-The core ``lna_core`` adds the pins iref (from ``bias_ref``) and the coil terminals cg_d, cg_supply, cs_in, cs_d, td_r and fol_g. Every coil terminal and rfout is a met5 pin on the core's top edge.
+The core ``lna_core`` adds the pins iref (from ``bias_ref``) and the coil terminals cg_d, cg_supply, cs_in, cs_d, td_r, fol_g and fol_d. Every coil terminal and rfout is a met5 pin on the core's top edge. vss_in is a met5 rail along the core's left edge, vss_out one along its right edge, and vss and vdd leave the core's bottom edge beside each other, next to hg and iref.
 
 .. list-table:: Coils outside the core (``spice/coils.spice``), each with a Q of 10 at 4 GHz and 10 fF per terminal
    :header-rows: 1
@@ -41,7 +47,7 @@ The core ``lna_core`` adds the pins iref (from ``bias_ref``) and the coil termin
      - Value
    * - L_S
      - rfin
-     - vss
+     - vss_in
      - 8.54 nH
    * - L_D1
      - cg_supply
@@ -59,13 +65,19 @@ The core ``lna_core`` adds the pins iref (from ``bias_ref``) and the coil termin
      - cs_d
      - fol_g
      - 1.72 nH, coupled to L_A with k = +0.40
+   * - L_FD (supply choke)
+     - vdd
+     - fol_d
+     - 8 nH
 
-The two halves of the T-coil must be wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. With the opposite sense the output path no longer fills the valley of the input stage's load, and the gain outside the band rises 7.4 to 9.2 dB above the in-band minimum (lab run of the model bench on a copy with the planted fault ``tests/faults/tcoil_coupling_sign.patch``).
+The two halves of the T-coil must be wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. With the opposite sense the output path no longer fills the valley of the input stage's load, and the model's gain outside the band rises 6.6 to 8.4 dB above the in-band minimum (faults check of the sign-off run, with the planted fault ``tests/faults/tcoil_coupling_sign.patch``).
+
+L_FD feeds the follower's drain, which carries 8 mA at tt, and parts the output stage's ground from vdd at RF. Return L_S to vss_in, next to the pin, and not to another ground.
 
 Modes
 -----
 
-Drive ``hg`` to vdd for high gain and to 0 for low power. The pin drives an inverter and switch transistors inside the mirror bank, so any CMOS driver will do. In low power the supply current is 36 % of the high-gain current at every corner. After either edge of ``hg`` the bias settles to within 0.001 % of its steady value within the 18 us that the supply bench waits before it samples. The mode pin is static, so no timing applies to it.
+Drive ``hg`` to vdd for high gain and to 0 for low power. The pin drives an inverter and switch transistors inside the mirror bank, so any CMOS driver will do. In low power the supply current is 35 to 36 % of the high-gain current at every corner. After either edge of ``hg`` the bias settles to within 0.001 % of its steady value within the 18 us that the supply bench waits before it samples. The mode pin is static, so no timing applies to it.
 
 .. list-table:: Supply current at tt, 1.8 V, 27 C
    :header-rows: 1
@@ -74,24 +86,24 @@ Drive ``hg`` to vdd for high gain and to 0 for low power. The pin drives an inve
      - High gain (mA)
      - Low power (mA)
    * - CG stage (M1)
-     - 2.09
-     - 1.41
+     - 2.10
+     - 1.38
    * - Cascode (M2, M3)
-     - 3.34
+     - 3.33
      - 1.70
    * - Follower and bias
      - 8.14
-     - 1.71
+     - 1.72
    * - Total
-     - 13.56 (24.4 mW)
-     - 4.83
+     - 13.57 (24.4 mW)
+     - 4.80
 
 The IP has no clocked logic, so it comes with no RTL, no logic bench, no OpenROAD flow and no logic fault.
 
 Operating conditions
 --------------------
 
-The results below hold for a supply of 1.62 to 1.98 V and a temperature of -40 to 85 C. They assume the conditions of every testbench: vdd through a 1 nH, 0.5 ohm bond wire, 100 fF of pad capacitance on rfin and rfout, ``hg`` driven through 1 kohm, and 50 ohm ports.
+The results below hold for a supply of 1.62 to 1.98 V and a temperature of -40 to 85 C. They assume the conditions of every testbench: vdd through a 1 nH, 0.5 ohm bond wire, each ground pin through its bond wires and its path on the core (Package), 100 fF of pad capacitance on rfin and rfout to the grounds beside them, ``hg`` driven through 1 kohm, and 50 ohm ports on the board's ground.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -125,7 +137,7 @@ The results below hold for a supply of 1.62 to 1.98 V and a temperature of -40 t
 Results
 -------
 
-Every figure in this section comes from ``make signoff`` on 2026-12-23 (``signoff run signoff/klarwideband.toml``, verdict SIGNOFF PASS), unless it names another run. The column Source says where each figure comes from. Extracted means the drawn core from its merged extraction, with the schematic of ``bias_ref``, the lumped coils and estimated loads for the routes outside the core. Model means the behavioural model in ``model/``, fitted at the same corner in the same run.
+Every figure in this section comes from ``make signoff`` on 2026-12-23 (``signoff run signoff/klarwideband.toml``, verdict SIGNOFF PASS), unless it names another run. The column Source says where each figure comes from. Extracted means the drawn core from its merged extraction, with the schematic of ``bias_ref``, the lumped coils, estimated loads for the routes outside the core and the package of every testbench. Model means the behavioural model in ``model/``, fitted at the same corner in the same run.
 
 .. list-table:: Results over the corners
    :header-rows: 1
@@ -140,105 +152,204 @@ Every figure in this section comes from ``make signoff`` on 2026-12-23 (``signof
    * - S21 min, 3.1 to 4.8 GHz, high gain (dB)
      - at least 10
      - extracted
-     - 19.84
-     - 16.42
-     - 18.62
-     - 23.07
+     - 20.66
+     - 17.30
+     - 19.57
+     - 23.73
    * - S21 min, low power (dB)
      - at least 6
      - extracted
-     - 13.13
-     - 9.66
-     - 10.31
-     - 17.19
+     - 13.58
+     - 10.26
+     - 10.86
+     - 17.34
    * - S11 max, high gain (dB)
      - at most -7
      - extracted
-     - -11.33
-     - -14.30
-     - -13.43
-     - -8.47
+     - -11.14
+     - -12.22
+     - -11.58
+     - -8.86
    * - S11 max, low power (dB)
      - at most -7
      - extracted
-     - -15.97
-     - -19.40
-     - -18.95
-     - -11.14
+     - -15.10
+     - -16.41
+     - -15.80
+     - -11.50
    * - Noise figure max, high gain (dB)
      - at most 5.0
      - extracted
-     - 3.36
+     - 3.44
      - 4.65
-     - 3.03
-     - 2.34
+     - 3.00
+     - 2.39
    * - Input 1 dB compression at 4 GHz, high gain (dBm)
      - at least -25
      - extracted
-     - -20.63
-     - -19.97
-     - -22.81
-     - -22.74
+     - -21.22
+     - -20.76
+     - -23.56
+     - -23.20
    * - Rollett K min, 0.1 to 15 GHz, both modes
      - above 1
      - extracted
-     - 60.6
-     - 107
-     - 92.5
-     - 26.7
+     - 7.84
+     - 7.39
+     - 7.59
+     - 7.77
+   * - Rollett K min, both modes, every ground wire at 1.0 nH
+     - above 1
+     - extracted
+     - 2.87
+     - 2.67
+     - 2.71
+     - 2.62
    * - Low-power over high-gain supply current
      - at most 0.40
      - extracted
+     - 0.354
+     - 0.355
+     - 0.354
      - 0.356
-     - 0.357
-     - 0.356
-     - 0.359
+   * - Supply impedance on the core, 3.1 to 4.8 GHz, max (ohm)
+     - at most 6
+     - extracted
+     - 5.74
+     - 5.67
+     - 5.63
+     - 5.72
    * - S21 at 4 GHz, high gain (dB)
      - 
      - model
-     - 20.03
-     - 16.51
-     - 18.77
-     - 23.47
+     - 20.73
+     - 17.32
+     - 19.63
+     - 23.97
    * - Model S21 at 4 GHz minus the transistors' (dB)
      - within 1
      - model and extracted
-     - 0.18
-     - 0.09
-     - 0.12
-     - 0.33
+     - 0.02
+     - 0.01
+     - 0.03
+     - 0.01
    * - Noise figure max, high gain (dB)
      - 
      - model
-     - 3.35
+     - 3.50
      - 4.64
-     - 3.02
-     - 2.34
+     - 3.00
+     - 3.14
    * - Input 1 dB compression at 4 GHz (dBm)
      - 
      - model
-     - -20.86
-     - -20.14
-     - -23.03
-     - -23.13
+     - -21.32
+     - -20.90
+     - -23.74
+     - -23.34
    * - Highest S21 from 1 to 8 GHz over the in-band minimum, high gain (dB)
      - at most 6
      - model
-     - 3.87
-     - 4.72
-     - 4.42
-     - 3.39
+     - 3.47
+     - 4.01
+     - 3.80
+     - 3.34
 
-At tt the supply power in high gain is 24.4 mW (limit 32 mW). Across 30 fixed-seed mismatch samples at tt the high-gain supply current stays within -4.45 % and +4.75 % of its typical value (limit 15 %). The noise figure at tt is 3.36 dB, within the 3.5 dB stretch goal. Half the in-band spread of S21 at tt is 1.29 dB, which misses the 1 dB stretch goal. The noise figure at ss_hot is the figure closest to its limit, with 0.35 dB to spare.
+At tt the supply power in high gain is 24.4 mW (limit 32 mW). Across 30 fixed-seed mismatch samples at tt the high-gain supply current stays within -2.99 % and +6.04 % of its typical value (limit 15 %). The noise figure at tt is 3.44 dB, within the 3.5 dB stretch goal. Half the in-band spread of S21 at tt is 1.09 dB, which misses the 1 dB stretch goal. The noise figure at ss_hot is the figure closest to its limit, with 0.35 dB to spare.
 
-The six crossings of the specification's ranges that the corners do not hold (fast and hot at 1.62 V, slow and cold at 1.98 V, and others with resistors and capacitors at either end) meet every row on the extracted core (``make crossings``, 2026-12-23). The thinnest margin there is the compression point, -23.73 dBm at ff, 1.98 V, -40 C with resistors and capacitors high. The record is in Crossings of the specification's ranges.
+The six crossings of the specification's ranges that the corners do not hold (fast and hot at 1.62 V, slow and cold at 1.98 V, and others with resistors and capacitors at either end) meet every row on the extracted core with the package (``make crossings``, 2026-12-23). The thinnest margin there is the compression point, -24.20 dBm at ff, 1.98 V, -40 C with resistors and capacitors high. The record is in Crossings of the specification's ranges.
+
+Package
+-------
+
+Each ground pin reaches the board through its own bond wires, and the three grounds are joined only on the board. The benches model each wire as 0.5 nH and 0.1 ohm, with the two wires of one pin coupled 0.5, in series with the pin's path on the core. That path is computed from the drawn widths, lengths and cuts with the kit's sheet resistances, and ``make layout`` prints it.
+
+.. list-table:: Supply and ground pins as the benches give them (``benches/package.spice``)
+   :header-rows: 1
+
+   * - Pin
+     - Bond wires
+     - Path on the core (ohm)
+     - What closes through it
+   * - vdd
+     - one, 1 nH and 0.5 ohm
+     - 
+     - every stage's supply current. The follower takes its own through L_FD.
+   * - vss_in
+     - two
+     - 0.13, from the farthest capacitor of the input stage to the rail, taken one capacitor row high
+     - the input current, the return of L_S and the input stage's bypass and supply filter
+   * - vss
+     - one
+     - 0.84, through M2's source contacts and the cascode's plate (0.45) and the core's bus and pin strap (0.39)
+     - the cascode, the mirror bank, the decoupling and the reference
+   * - vss_out
+     - two
+     - 0.10, from the farthest finger of M5 to the rail
+     - the output current, the follower's drain decoupling and its sink
+
+The IP needs no decoupling off the chip. Each stage's AC current closes on the chip through the capacitors beside it, so that its own bond carries little of it: the input stage's supply through R_S (300 ohm) and C_S (7.3 pF) to vss_in, the cascode through the decoupling array to vss, and the follower's drain through C_FD (11 pF) to vss_out. The output current must return through vss_out, so place the follower's two wires next to rfout. Every row holds with these wires, and K stays above 2.6 at every corner in both modes with every ground wire at 1.0 nH, twice the value above.
+
+.. list-table:: Electromigration on the stage paths, from the counts that ``make layout`` prints, against the kit's technology LEF at 90 C
+   :header-rows: 1
+
+   * - Path
+     - Current drawn for (mA)
+     - Highest at a corner (mA)
+     - Tightest part
+     - Limit
+     - Share
+   * - input stage: cg_supply, M1, rfin, cg_d
+     - 3.0
+     - 2.24 (ff_cold)
+     - 6 via4 cuts at each coil pin's riser
+     - 2.49 mA a cut
+     - 20 %
+   * - cascode: R_D, td_r, cs_d, M3, M2, vss
+     - 5.0
+     - 3.50 (ff_cold)
+     - 32 via1 cuts on M2's source and on M3's drain columns
+     - 0.29 mA a cut
+     - 54 %
+   * - cascode pins td_r and cs_d
+     - 5.0
+     - 3.50 (ff_cold)
+     - 4 via4 cuts at each riser
+     - 2.49 mA a cut
+     - 50 %
+   * - follower: fol_d, M4, fs, M5, vss_out
+     - 11.0
+     - 8.45 with the bias (ff_cold)
+     - 2 via1 cuts on each of M4's drain and source columns
+     - 0.29 mA a cut
+     - 63 %
+   * - follower pin fol_d
+     - 11.0
+     - 8.45 with the bias (ff_cold)
+     - 10 via4 cuts at the riser
+     - 2.49 mA a cut
+     - 44 %
+   * - follower's ground rail vss_out
+     - 11.0
+     - 8.45 with the bias (ff_cold)
+     - metal5, 9 um wide
+     - 10.17 mA/um
+     - 12 %
+   * - core pins vdd and vss
+     - 9.0 and 5.0
+     - 
+     - metal5 straps, 14 um wide
+     - 10.17 mA/um
+     - 6 % and 4 %
+
+The design currents cover the specification's whole range, over which the high-gain supply current reaches 16.7 mA (``make crossings``). The kit's LEF gives no limit for licon and local interconnect, so the diffusion contacts are not in the table.
 
 Curves
 ------
 
 .. image:: s21.png
 
-S21 is a band-pass with a peak on each side of the band, near 2.85 and 5.4 GHz, where the two poles of the input stage's load sit. S21 at 2.4 GHz stays below the in-band minimum in both modes at every corner.
+S21 is a band-pass with a peak on each side of the band, near 2.85 and 5.2 GHz, where the two poles of the input stage's load sit. S21 at 2.4 GHz stays below the in-band minimum in both modes at every corner. Out of the band, S11 rises to about -7 dB near 1 GHz at ff_cold.
 
 .. image:: s11.png
 
@@ -259,23 +370,23 @@ Linearity
      - Slopes of 1 and 3 hold (dBm per tone)
      - Model IP1dB (dBm)
    * - tt
-     - -10.44
-     - -80 to -42.5
-     - -20.86
+     - -10.76
+     - -80 to -43.5
+     - -21.32
    * - ss_hot
-     - -10.42
-     - -80 to -38.5
-     - -20.14
+     - -11.27
+     - -80 to -39.5
+     - -20.89
    * - ss_cold
-     - -13.23
-     - -80 to -41.0
-     - -23.03
+     - -13.85
+     - -80 to -42.0
+     - -23.74
    * - ff_cold
-     - -12.29
+     - -12.59
      - -80 to -46.5
-     - -23.12
+     - -23.34
 
-The intercept lies 9.7 to 10.8 dB above the model's compression point, near the 9.6 dB of a pure third-order curve. At the input 1 dB point at tt, the model puts 0.55 dB of the compression in the cascode, 0.42 dB in the follower and 0.03 dB in the common-gate stage.
+The intercept lies 9.6 to 10.8 dB above the model's compression point, near the 9.6 dB of a pure third-order curve, and the readings over the range where the slopes hold spread by less than 0.09 dB.
 
 Wideband flatness
 -----------------
@@ -293,63 +404,63 @@ Wideband flatness
      - Model peak, 1 to 8 GHz
      - Largest gap, 1 to 8 GHz (dB)
    * - tt, high gain
-     - 20.03
-     - 2.60
-     - 19.84
-     - 2.58
-     - 23.90 dB at 2.85 GHz
-     - 0.69
+     - 20.67
+     - 1.97
+     - 20.66
+     - 2.19
+     - 24.14 dB at 2.85 GHz
+     - 0.66
    * - ss_hot, high gain
-     - 16.51
-     - 2.89
-     - 16.42
-     - 2.77
-     - 21.24 dB at 2.80 GHz
-     - 0.58
+     - 17.31
+     - 2.23
+     - 17.30
+     - 2.34
+     - 21.32 dB at 2.80 GHz
+     - 0.61
    * - ss_cold, high gain
-     - 18.76
-     - 2.58
-     - 18.62
-     - 2.49
-     - 23.19 dB at 2.80 GHz
-     - 0.60
+     - 19.60
+     - 1.92
+     - 19.57
+     - 2.09
+     - 23.40 dB at 2.80 GHz
+     - 0.61
    * - ff_cold, high gain
-     - 23.40
-     - 2.22
-     - 23.07
-     - 2.38
-     - 26.79 dB at 5.50 GHz
-     - 0.82
+     - 23.64
+     - 2.07
+     - 23.73
+     - 2.29
+     - 26.98 dB at 2.90 GHz
+     - 0.78
    * - tt, low power
-     - 13.17
+     - 13.44
+     - 3.42
+     - 13.58
      - 3.43
-     - 13.13
-     - 3.32
-     - 17.88 dB at 2.85 GHz
-     - 0.60
+     - 18.21 dB at 2.85 GHz
+     - 0.67
    * - ss_hot, low power
-     - 9.69
-     - 3.53
-     - 9.66
+     - 10.19
      - 3.42
-     - 15.14 dB at 2.80 GHz
-     - 0.49
+     - 10.26
+     - 3.42
+     - 15.38 dB at 2.80 GHz
+     - 0.61
    * - ss_cold, low power
-     - 10.35
-     - 3.42
-     - 10.31
-     - 3.32
-     - 15.72 dB at 2.80 GHz
-     - 0.49
+     - 10.78
+     - 3.40
+     - 10.86
+     - 3.40
+     - 16.00 dB at 2.80 GHz
+     - 0.59
    * - ff_cold, low power
-     - 17.23
-     - 3.14
-     - 17.19
-     - 3.07
-     - 21.09 dB at 2.95 GHz
-     - 0.76
+     - 17.12
+     - 3.50
+     - 17.34
+     - 3.56
+     - 21.64 dB at 2.90 GHz
+     - 0.75
 
-The in-band spread is 2.2 to 2.9 dB in high gain and 3.1 to 3.5 dB in low power, so the response misses the stretch goal of plus or minus 1 dB at every corner. Most of the spread is the ripple of the input stage's staggered load, which the T-coil stage only partly fills (Design failures and checks, Flat response).
+The in-band spread of the transistors' S21 is 2.1 to 2.3 dB in high gain and 3.4 to 3.6 dB in low power, so the response misses the stretch goal of plus or minus 1 dB at every corner. Most of the spread is the ripple of the input stage's staggered load, which the T-coil stage only partly fills (Design failures and checks, Flat response).
 
 .. image:: model.png
 
@@ -358,11 +469,11 @@ The behavioural model
 
 The model in ``model/`` treats the amplifier as three two-ports in cascade: the common-gate stage with its load and L_G (rfin to cs_in), the cascode with the T-coil (cs_in to fol_g), and the follower (fol_g to rfout). Its parameters come from block simulations of the extracted core that the command bench ``model`` runs at each corner:
 
-* the core's short-circuit admittances at its eight pins from 1 to 8 GHz, with the coils feeding the operating point through bias tees;
+* the core's short-circuit admittances at its eight pins from 1 to 8 GHz, with the coils feeding the operating point through bias tees, and with the core's grounds and vdd on their bond wires and the supply choke in place;
 * the correlation of the core's short-circuit noise currents from ``.noise``, for the pins of each stage;
 * one stepped 4 GHz tone through the whole circuit, read at rfin, cs_in, fol_g and rfout, which gives each stage's large-signal curve.
 
-The coils, pads and route capacitances are lumped elements in the model, read from the same netlists that the benches use. The model's S21 and S11 come from the cascade, its noise figure from the stages' noise correlation matrices carried through the cascade, and its compression and IIP3 from each stage's fitted curve. The same bench runs the sparam deck on the whole circuit, and the row model_s21 holds the model's S21 at 4 GHz within 1 dB of it. The model's noise figure lies within 0.01 dB of the noise bench's at every corner. Its compression point lies 0.17 to 0.39 dB below the compression bench's, which reads the 1 dB point from 1 dB steps where the model's tone has 2 dB steps above -28 dBm.
+The coils, pads and route capacitances are lumped elements in the model, read from the same netlists that the benches use. The model's S21 and S11 come from the cascade, its noise figure from the stages' noise correlation matrices carried through the cascade, and its compression and IIP3 from each stage's fitted curve. The same bench runs the sparam deck on the whole circuit, and the row model_s21 holds the model's S21 at 4 GHz within 1 dB of it. The model's noise figure lies within 0.06 dB of the noise bench's across the band at tt, ss_hot and ss_cold, and within 0.05 dB from 3.4 GHz up at ff_cold. Below that at ff_cold it reads high, by 0.75 dB at 3.1 GHz, because the stages' noise is correlated through the shared bond wires there and the model takes the stages' noise as independent (Design failures and checks, Model noise with the package's resistors). Its compression point lies 0.10 to 0.18 dB below the compression bench's, which reads the 1 dB point from 1 dB steps where the model's tone has 2 dB steps above -28 dBm.
 
 Integration
 -----------
@@ -371,11 +482,12 @@ Integration
 
 .. image:: lna_core_layout.png
 
-The drawn core measures 701 by 271 um. The signal path runs left to right along the top, with the mirror bank below it and the decoupling array on the right. DRC and LVS are clean in ``signoff run signoff/lna_core.toml`` on 2026-12-23.
+The drawn core measures 374.5 by 286.9 um (0.107 mm2). The signal path runs left to right along the top, with the input stage at the left edge and the follower at the right edge, each over its own substrate region and with its ground rail on that edge. The mirror bank and the decoupling array lie below the stages, with the vdd and vss pins between them. DRC and LVS are clean in ``signoff run signoff/lna_core.toml`` on 2026-12-23.
 
 Known limits
 ------------
 
 * The in-band spread of S21 misses the plus or minus 1 dB stretch goal at every corner, as the flatness record shows.
+* The input 1 dB compression point keeps 0.80 dB of margin at the crossing ff, 1.98 V, -40 C with resistors and capacitors high, less than at any corner.
 * The high-gain power is 24.4 mW against a budget of about 16 mW. The cascode runs at 3.3 mA for the noise of M2 and the follower at 8 mA for compression at the fast, cold, high-supply corner.
 * ``bias_ref`` is not drawn, so every result uses its schematic, and the sign-off labels the rows "on the schematic" for that reason.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets (R1 to R10), and a second reading added S1 to S4. The first cut as built was then reviewed (F1 to F6), and so was the plan for the drawn core (G1 to G6). Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure that run gives now.
+The architecture was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets (R1 to R10), and a second reading added S1 to S4. The first cut as built was then reviewed (F1 to F6), and so was the plan for the drawn core (G1 to G6). The drawn core and the model were reviewed in turn (H1 to H11), and so was the plan for the package's grounds and the bias (J1 to J5). This table covers H1 to H7, H10, J1 and J4, which the redrawn core answers. H8, H9, H11, J2, J3 and J5 belong to the bias that tracks, which is not built yet, and they stand open. Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure that run gives now.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23, which simulates the drawn core from its merged extraction together with the schematic of ``bias_ref`` and the lumped coils, and they name the worst of the four sign-off corners. Figures marked as crossings come from ``make crossings`` on the same day (see Crossings of the specification's ranges).
+Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23, which simulates the drawn core from its merged extraction together with the schematic of ``bias_ref`` and the lumped coils, and they name the worst of the four sign-off corners. That run simulates the core as redrawn with three ground pins, each pin on its bond wires, and the follower fed through its supply choke. Figures marked as crossings come from ``make crossings`` on the same day (see Crossings of the specification's ranges).
 
 Findings of the first review
 ----------------------------
@@ -21,17 +21,17 @@ Findings of the first review
      - A flat 200 ohm load made by damping the CG drain adds about 1.0 to the noise factor, so NF reaches 5.3 to 6.2 dB at ss_hot.
      - serious
      - No resistor at cg_d. L_D1 is 5.36 nH, whose parallel loss near 1.35 kohm at 4 GHz is the only real load besides M1's output resistance. The band is flattened by the T-coil after the gain of the CG stage instead.
-     - ``noise`` at every corner, row nf_hg: 4.65 dB at ss_hot. At ss_hot and 4 GHz, M1 gives 60 % of the output noise, M2 15 % and L_D1 7.6 %.
+     - ``noise`` at every corner, row nf_hg: 4.65 dB at ss_hot. At ss_hot and 4 GHz, M1 gives 61 % of the output noise, M2 14 % and L_D1 7.9 %.
    * - R2
      - LP S21 falls to 1.6 to 5.4 dB at ss_hot when HG may sit 7.5 to 10 dB above it.
      - serious
-     - The follower was narrowed (F1), which raised the LP gain more than the switched R_D extension of the first cut did, so the extension was removed (F5). At tt the LP current is 1.41 mA in the CG stage, 1.70 mA in the cascode and 1.71 mA in the follower and bias.
-     - ``sparam`` with hg = 0, row s21_lp: 9.66 dB at ss_hot, 10.98 dB at the crossings. ``stages`` prints the gain of each stage in both modes.
+     - The follower was narrowed (F1), which raised the LP gain more than the switched R_D extension of the first cut did, so the extension was removed (F5). At tt the LP current is 1.38 mA in the CG stage, 1.70 mA in the cascode and 1.72 mA in the follower and bias.
+     - ``sparam`` with hg = 0, row s21_lp: 10.26 dB at ss_hot, 11.33 dB at the crossings. ``stages`` prints the gain of each stage in both modes.
    * - R3
      - With a strong-inversion bias, every current falls to 0.52 to 0.70 of typical at ss_cold, and IP1dB drops to -24 to -26.4 dBm.
      - serious
      - The beta multiplier's pair runs in weak inversion. The follower carries 8 mA at tt, because compression is set at its output (G3).
-     - ``p1db`` at every corner, row ip1db: -22.81 dBm at ss_cold, -23.73 dBm at the crossing ff, 1.98 V, -40 C, high. ``supply`` gives 5.7 mA for the follower and bias at ss_cold.
+     - ``p1db`` at every corner, row ip1db: -23.56 dBm at ss_cold, -24.20 dBm at the crossing ff, 1.98 V, -40 C, high. ``supply`` gives 5.7 mA for the follower and bias at ss_cold.
    * - R4
      - Hot, at 1.62 V with resistors low, the DC drop over R_D puts the follower's sink in triode.
      - serious
@@ -41,27 +41,27 @@ Findings of the first review
      - A 400 to 600 um follower puts about 450 fF on fol_g, so the T-coil's bandwidth ends near 4.4 GHz and S21 falls near 9.9 dB at ss_hot.
      - serious
      - M4 is 60 fingers (120 um) behind C_F and a 100 ohm gate stopper, and the T-coil (L_A 2.25 nH, L_B 1.72 nH, k 0.40, C_B 50 fF) is damped by R_D into a band-pass.
-     - ``stages``, project row output_bandwidth: 5.11 GHz at ss_hot. Row s21_hg: 16.42 dB at ss_hot.
+     - ``stages``, project row output_bandwidth: 4.91 GHz at ss_hot. Row s21_hg: 17.30 dB at ss_hot.
    * - R6
      - A start-up that never lets go raises I_REF by 17 to 38 % and still passes every row, and the HG sample fell on the mode edge.
      - serious
      - Locked row startup_off, HG sampled at 19 to 20 us and again at 63 to 64 us. The start-up's sense device holds its gate low only while the reference runs.
-     - ``supply`` at every corner, rows startup (9.62 mA at ss_cold) and startup_off (below 1e-12 %). The planted fault ``tests/faults/startup_pullup.patch`` oversizes the start-up pull-up, and row startup_off then fails at every corner (46.3 to 78.0 % of the reference current).
+     - ``supply`` at every corner, rows startup (9.65 mA at ss_cold) and startup_off (below 1e-12 %). The planted fault ``tests/faults/startup_pullup.patch`` oversizes the start-up pull-up, and row startup_off then fails at every corner (45.8 to 77.8 % of the reference current, faults check of the same run).
    * - R7
      - The mismatch row judged three sigma about the sample mean, and the budget left out the shared reference.
      - moderate
      - The locked row judges each sample against the same sample rerun with the mismatch switch off. The PMOS legs are unit fingers of one interdigitated row in the drawn bank, and every merged transistor of the extraction keeps ``mult`` equal to its finger count.
-     - 30-sample ``supply`` at tt, row idd_hg_mismatch: from -4.45 to +4.75 % on the extracted core.
+     - 30-sample ``supply`` at tt, row idd_hg_mismatch: from -2.99 to +6.04 % on the extracted core.
    * - R8
      - The follower shows a negative resistance to an inductive source, so an internal oscillation could pass every small-signal row.
      - moderate
      - A 100 ohm gate stopper at M4, and the supply loops through the bond wire broken as in Design failures and checks, Circuit.
-     - ``function`` in both modes, row ring: 0.044 mV at ss_cold. Row k_min: 26.7 at ff_cold.
+     - ``function`` in both modes, row ring: 0.035 mV at ss_cold. Row k_min: 7.39 at ss_hot, with the package's ground.
    * - R9
      - L_S's series resistance sits in M1's source, so M1 runs 15 to 18 % below its mirror target.
      - serious
      - The M1 replica carries a 1.01 kohm source resistor, 47 times the 21.5 ohm of L_S, for a ratio of 94 to 2 fingers.
-     - ``supply`` prints M1's current from the L_D1 branch at every corner (2.09 mA at tt). ``noise`` at ss_hot: 4.65 dB.
+     - ``supply`` prints M1's current from the L_D1 branch at every corner (2.10 mA at tt). ``noise`` at ss_hot: 4.65 dB.
    * - R10
      - Each compression step waiting out bias time constants would cost 20 minutes a corner.
      - moderate
@@ -88,13 +88,13 @@ Cases of the second review
    * - S2
      - With a 9.5 dB gap between the modes, LP S21 is near 3.5 dB at ss_hot, and a series extension of R_D cuts the LP bandwidth below 4.8 GHz.
      - serious
-     - The extension is gone (F5). The gap between the modes is 6.8 dB at ss_hot, mostly because the cascode keeps half its high-gain current in low power (1.70 against 3.34 mA at tt), so its gain differs by 2.8 dB between the modes at 4 GHz.
-     - Row s21_lp: 9.66 dB at ss_hot.
+     - The extension is gone (F5). The gap between the modes is 7.0 dB at ss_hot, mostly because the cascode keeps half its high-gain current in low power (1.70 against 3.33 mA at tt), so its gain differs by 3.3 dB between the modes at 4 GHz at tt.
+     - Row s21_lp: 10.26 dB at ss_hot.
    * - S3
      - Poles at 3.3 and 4.6 GHz force L_D1 near 1 nH, whose loss alone makes the load's noise term 0.8 to 2.9, for an NF near 7 dB.
      - serious
      - L_D1 stays at 5.36 nH. The CG load's poles sit just outside the band, and the T-coil's band-pass fills the valley between them.
-     - Row nf_hg: 4.65 dB at ss_hot. Half the in-band spread of S21 is 1.29 dB at tt, which still misses the 1 dB stretch goal.
+     - Row nf_hg: 4.65 dB at ss_hot. Half the in-band spread of S21 is 1.09 dB at tt, which still misses the 1 dB stretch goal.
    * - S4
      - A bias that dies on the mode edge passes every row, because the LP ratio has only a maximum and no row reads the HG sample after the return.
      - serious
@@ -116,13 +116,13 @@ Review of the first cut
    * - F1
      - The gain was held up by two peaks outside the band: 27.2 dB at 2.5 GHz in HG at tt against 19.3 to 23.5 dB in band, with the output path falling from 8.4 to 5.2 dB across the band.
      - serious
-     - The output path was widened first (M4 from 160 to 60 fingers, T-coil resized and damped), then the CG load's poles were placed just outside the band with the T-coil centred between them. The step-up from rfin to cs_in still ripples by 3.8 dB in band at tt (22.1, 18.2 and 20.7 dB at 3.1, 4.0 and 4.8 GHz), against the 2 dB aimed at, after the three recorded attempts of Design failures and checks, Flat response. The T-coil's band-pass fills that valley.
-     - Project row s21_2g4 (new figure of ``sparam``, tested in both orders): -1.08 dB at ss_hot in LP, -1.11 dB at the crossings. Row output_bandwidth: 5.11 GHz at ss_hot. Stretch row s21_flat_stretch: 1.29 dB at tt, missed and printed.
+     - The output path was widened first (M4 from 160 to 60 fingers, T-coil resized and damped), then the CG load's poles were placed just outside the band with the T-coil centred between them. The step-up from rfin to cs_in still ripples by 4.0 dB in band at tt (21.4, 17.4 and 20.4 dB at 3.1, 4.0 and 4.8 GHz), against the 2 dB aimed at, after the three recorded attempts of Design failures and checks, Flat response. The T-coil's band-pass fills that valley.
+     - Project row s21_2g4 (new figure of ``sparam``, tested in both orders): -1.33 dB at ss_hot in LP, -1.24 dB at the crossings. Row output_bandwidth: 4.91 GHz at ss_hot. Stretch row s21_flat_stretch: 1.09 dB at tt, missed and printed.
    * - F2
      - Margins too thin for extraction: LP S21 6.31 dB, IP1dB -24.49 dBm and S11 -7.70 dB at the worst corner or crossing.
      - serious
      - Every binding row was judged again on the extracted core, and the sizes were set with the extracted capacitance included (Design failures and checks, Extraction against the schematic).
-     - On the extracted core: LP S21 9.66 dB, S11 -8.47 dB and IP1dB -22.81 dBm at the worst corner, IP1dB -23.73 dBm at the worst crossing. NF at ss_hot is 4.65 dB, 0.35 dB below its limit.
+     - On the extracted core: LP S21 10.26 dB, S11 -8.86 dB and IP1dB -23.56 dBm at the worst corner, IP1dB -24.20 dBm at the worst crossing. NF at ss_hot is 4.65 dB, 0.35 dB below its limit.
    * - F3
      - ``make sim`` stopped at the stage bench, whose row was missed, before printing the results table.
      - moderate
@@ -132,17 +132,17 @@ Review of the first cut
      - HG power was 26.2 mW at tt against the specification's budget of about 16 mW.
      - moderate
      - The currents were set again after the repair. The cascode runs at 3.3 mA for the noise of M2, and the follower at 8 mA for compression at the fast, cold crossing, so HG power is 24.4 mW. The README states each stage's current against its budget.
-     - Row power_hg: 24.40 mW at tt (limit 32 mW).
+     - Row power_hg: 24.43 mW at tt (limit 32 mW).
    * - F5
      - R_D switched from about 100 to 270 ohm between the modes, so no single T-coil suited both.
      - moderate
      - The switch and the extension were removed, so R_D is 64 ohm in both modes.
-     - Rows s21_lp (9.66 dB at ss_hot) and output_bandwidth (5.11 GHz at ss_hot).
+     - Rows s21_lp (10.26 dB at ss_hot) and output_bandwidth (4.91 GHz at ss_hot).
    * - F6
      - The folder ``model/`` holds the measurement code while the behavioural model is still to come.
      - minor
      - The measurement code moved to ``measure/`` with its tests, and ``model/`` holds the behavioural model alone.
-     - ``make pytest`` runs the tests of both. The model bench gives model_s21 within 0.33 dB at every corner.
+     - ``make pytest`` runs the tests of both. The model bench gives model_s21 within 0.03 dB at every corner.
 
 Review of the plan for the drawn core
 -------------------------------------
@@ -160,12 +160,12 @@ Review of the plan for the drawn core
      - ``supply`` and ``stages`` probed devices and nets inside lna_core, which the extracted core renames or flattens.
      - serious
      - Both benches read only the core's ports and elements outside it. Stage currents come from the L_D1 and L_A branches, and stage gains from rfin, cs_in, fol_g and rfout.
-     - Every row of ``supply`` and ``stages`` on the extracted core, for example startup 9.62 mA and output_bandwidth 5.11 GHz.
+     - Every row of ``supply`` and ``stages`` on the extracted core, for example startup 9.65 mA and output_bandwidth 4.91 GHz.
    * - G5
      - The kit's corner shift of the threshold grows as the finger width falls, so the extracted single fingers are slower than a device written as ``w=160 nf=80``.
      - serious
      - Every multi-finger transistor is written as ``w=<finger> m=<fingers> mult=<fingers>``, and the merged extraction keeps the finger width.
-     - Rows s21_lp, s21_hg and nf_hg at ss_hot and ss_cold on the extracted core: 9.66 dB, 16.42 dB and 4.65 dB at ss_hot.
+     - Rows s21_lp, s21_hg and nf_hg at ss_hot and ss_cold on the extracted core: 10.26 dB, 17.30 dB and 4.65 dB at ss_hot.
    * - G2
      - The core of single fingers simulates 12 to 18 times slower, which pushes CI past its aim.
      - serious
@@ -174,15 +174,82 @@ Review of the plan for the drawn core
    * - G3
      - Compression is set by the follower's output, so a change that raises the gain in both modes costs IP1dB at the fast, cold crossing.
      - serious
-     - HG gain is well above its row (16.4 dB at ss_hot against 10 dB), so the follower current was raised to 8 mA instead of lowering the gain, which would cost noise.
-     - Row ip1db: -22.81 dBm at ss_cold, -23.73 dBm at the crossing ff, 1.98 V, -40 C, high.
+     - HG gain is well above its row (17.3 dB at ss_hot against 10 dB), so the follower current was raised to 8 mA instead of lowering the gain, which would cost noise.
+     - Row ip1db: -23.56 dBm at ss_cold, -24.20 dBm at the crossing ff, 1.98 V, -40 C, high.
    * - G4
      - Dropping the estimated wire loads once the core is drawn also drops the routes outside it.
      - moderate
-     - ``spice/wires.spice`` now holds only the routes from the core's pins to the coils and pads, 10 fF on each of eight RF nets. The core's own wiring comes from the extraction.
+     - ``spice/wires.spice`` now holds only the routes from the core's pins to the coils and pads, 10 fF on each of nine RF nets, to the ground of the stage beside each. The core's own wiring comes from the extraction.
      - The wire loads' file.
    * - G6
      - The worst LP and IP1dB cases were at ff with resistors and capacitors high, a pairing that no CI corner has.
      - moderate
-     - ``make crossings`` was run on the schematic before drawing and on the extracted core after it, and no row was missed at any crossing, so none became a CI row.
-     - Crossings record: worst LP S21 10.98 dB and IP1dB -23.73 dBm, both at ff with resistors and capacitors high.
+     - ``make crossings`` was run on the schematic before drawing, on the first drawn core and on the redrawn core with the package's grounds, and no row was missed at any crossing, so none became a CI row.
+     - Crossings record on the redrawn core: worst LP S21 11.33 dB and IP1dB -24.20 dBm, both at ff with resistors and capacitors high.
+
+Review of the drawn core and the model, and of the plan for the ground
+----------------------------------------------------------------------
+
+These findings came from runs of the first drawn core outside CI, on copies whose ground was given an impedance, and from reading its layout scripts and the plan for the package's ground. The figures in the last column come from the sign-off run named above, on the redrawn core, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, and its figure now
+   * - H1
+     - The IP was judged against an ideal ground. Through one 0.1 nH bond for the whole core K fell to -0.36 at tt, and three separate grounds on one 0.5 nH wire each gave K = -1.10 near 6.4 GHz on the schematic.
+     - critical
+     - Three ground pins, each beside its stage. Every bench gives each pin its bond wires (two on vss_in, one on vss, two on vss_out, 0.5 nH and 0.1 ohm a wire) and its path on the core. The follower's drain is fed through an 8 nH supply choke outside the core, so the output current returns through the follower's pin alone, and R_S is 300 ohm, so the input stage's ground is parted from vdd (Design failures and checks, Package grounds).
+     - Rows k_min (7.39 at ss_hot in LP), delta_max (0.576 at ff_cold), ring (0.035 mV at ss_cold) and s11 (-8.86 dB at ff_cold), all with the package's grounds. Project row k_package with every ground wire at 1.0 nH: 2.62 at ff_cold.
+   * - H2
+     - The core's one vss bus, shared by the input stage and the follower, put 0.67 ohm under the CG stage, and S11 reached -5.38 dB at ff_cold.
+     - serious
+     - vss_in is a metal5 rail along the core's left edge over the input stage, vss_out one along its right edge over the follower, and vss leaves at the bottom edge between the bank and the decoupling. Each script computes its path from the drawn metal and cuts, and ``make layout`` prints it: 0.129 ohm for vss_in (taken one capacitor row high), 0.84 ohm for vss (0.448 ohm through M2's source contacts and the cascode's plate, 0.392 ohm through the assembly's drop, bus and pin strap) and 0.095 ohm for vss_out. ``benches/package.spice`` puts each in series with its pin's bond wires.
+     - Rows s11 and k_min at every corner with those paths, figures as in H1.
+   * - H3
+     - Each follower strap-to-bus stack carried 2.54 to 2.63 mA a via4 cut, over the kit's 2.49 mA.
+     - serious
+     - Every via and strap on a stage's path is drawn for the worst current over the specification's range (3, 5 and 11 mA for the input stage, the cascode and the follower) at most at 67 % of the limit in the kit's technology LEF, and the scripts print one line a path.
+     - ``make layout``'s em lines, summed up in the datasheet's table. Highest share: 63 % on the via1 cuts of each of M4's drain and source columns. The fol_d riser's via4 cuts are at 44 %.
+   * - H4
+     - The decoupling hung on 16 ohm met2 columns 330 um from the CG stage and read 6.1 to 6.3 ohm from the bus.
+     - moderate
+     - The array (12 damped units and 3 bare units, half the first one) sits beside the bank, with vdd on a metal5 sheet over it and vss on its metal3 bottom plates. Its script computes 0.245 ohm (vdd) and 0.141 ohm (vss) from its rails to the farthest unit.
+     - Project row supply_impedance: 5.74 ohm at tt from vdd to the middle ground on the core, 3.8 to 5.7 ohm from 3.1 to 4.8 GHz over the corners.
+   * - H5
+     - The NMOS replicas sat 150 to 330 um from the devices that they copy.
+     - moderate
+     - Each replica is drawn in its device's block and substrate region, in the same orientation, with dummies in its own diffusion: M1's in M1's row, M2's and M3's beside them, M4's and M5's beside the follower and the first row of the sink.
+     - LVS of the core in ``signoff run signoff/lna_core.toml`` (PASS). Row idd_hg_mismatch: -2.99 to +6.04 %.
+   * - H6
+     - M1's fingers had one gate contact each, about 3.9 ohm in series with the gate, which costs 0.12 dB of NF at ss_hot.
+     - moderate
+     - Every finger of M1, M2, M3 and M4 is contacted at both ends, through a poly bar along each end of the fingers (``mos_unit ... both`` in ``layout/stage_units.tcl``).
+     - The layout. Neither the model (rgatemod 0) nor the capacitance-only extraction carries gate resistance, so no row sees the change. Row nf_hg: 4.65 dB at ss_hot.
+   * - H7
+     - C_C's bottom plate loaded g2 with 27 fF, and 51 fF between rfin and cg_d across M1's plates cost 0.7 dB of S11.
+     - moderate
+     - C_C's top plate is on g2 and its bottom plate on cs_in. M1's source and drain leave through opposite halves of each finger, to straps above and below the row, so the two nets no longer face each other. Magic's extraction of the input stage alone gives 9.7 fF between rfin and cg_d (run while drawing the block).
+     - Rows s21_hg (17.30 dB at ss_hot) and s11 (-8.86 dB at ff_cold).
+   * - H10
+     - 43 % of the 701 by 271 um core lay outside any block.
+     - minor
+     - The decoupling sits beside the bank under the follower, and the blocks were redrawn compact. The core is 374.5 by 286.9 um.
+     - ``signoff run signoff/lna_core.toml``: lna_core.area_um2 = 107,450 um2 (0.107 mm2).
+   * - J1
+     - Four bond wires on one pin are 0.31 nH, not 0.125 nH, because neighbouring wires couple near 0.5.
+     - serious
+     - Each wire is its own inductor in ``benches/package.spice``, and the two wires on one pin couple 0.5. The design needs two wires on the input stage's and the follower's pins and one on the middle's.
+     - Rows k_min and ring at every corner, figures as in H1. Row k_package: 2.62 at ff_cold with every wire at 1.0 nH.
+   * - J4
+     - A replica drawn in its device's substrate region extracts with that stage's ground as body, against the bank's vss in the schematic.
+     - serious
+     - The mirror bank has a ground port for each stage. Each replica's source, body and filter capacitor take its device's ground, and only the bank's PMOS side, input mirror and inverters stay on vss. The input stage and the follower are each drawn over their own substrate region (Magic's isosub, GDS 81/53).
+     - LVS of the core (PASS). The planted fault ``tests/faults/follower_ground_join.patch``, which joins the follower's ground to the input stage's in the layout and the schematic alike, fails row k_min at every corner (K from -1.07 to -0.28, faults check of the same run).
+
+H8, H9 and H11, and J2, J3 and J5, concern a bias that tracks over the whole range and the drawn reference. They are not built yet. The start-up pull-up of H9 (pfet w = 0.42, l = 20) still stops ngspice's model check at ss, as a run of every device geometry of the core and the reference at tt, ss, ff, sf and fs with model checks on showed. Every other geometry ran there, and the pfet w = 2, l = 0.15 of the mode switches drew BSIM4 warnings (A2, Pdibl1, Pdibl2) at ff only.

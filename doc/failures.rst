@@ -1,7 +1,7 @@
 Design failures and checks
 ==========================
 
-Each entry gives a failure met while the design was made, its cause and its fix. The sections Circuit and Benches cover the first cut, whose figures are from the schematic (transistors with estimated wire loads and lumped coils) and come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23 unless marked otherwise. The sections Flat response and Drawn core cover the second step, in which the response was made flat and the core was drawn, and say for each figure whether it comes from the schematic or the extracted core. Figures marked as lab runs come from copies of the committed netlists and benches run by hand outside CI, and are not reproduced by a make target.
+Each entry gives a failure met while the design was made, its cause and its fix. The sections Circuit and Benches cover the first cut, whose figures are from the schematic (transistors with estimated wire loads and lumped coils) and come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23 unless marked otherwise. The sections Flat response and Drawn core cover the second step, in which the response was made flat and the core was drawn, and say for each figure whether it comes from the schematic or the extracted core. The section Package grounds covers the third, in which every ground pin got its bond wires and the core was redrawn around three grounds. Lab runs there that name the split extraction used Magic's extraction of the core as first drawn (one ground), with its ground divided by net among the three grounds. Figures marked as lab runs come from copies of the committed netlists and benches run by hand outside CI, and are not reproduced by a make target.
 
 Circuit
 -------
@@ -113,3 +113,31 @@ Eight-port sp analysis too slow
 
 Fault on the model
    The model follows the circuit, so a circuit slip moves the model's S21 and the transistors' alike, and the locked row on their difference cannot catch it. With the T-coil's coupling of the wrong sign, the difference stayed within 0.23 dB at every corner (lab run of the model bench on a patched copy), while the model's S21 rose 7.4 to 9.2 dB above its in-band minimum outside the band, against 3.4 to 4.7 dB in the design. The planted fault therefore fails the project's row model_s21_peak on the model's wideband sweep.
+
+Package grounds
+---------------
+
+One bond wire on each of three grounds
+   With the ground split into the input stage's, the middle's and the follower's pins, each on one 0.5 nH wire, the sparam bench on the schematic gave K = -1.10 near 6.4 GHz at tt and a 45 dB peak in S21 there (``signoff sim ... sparam --schematic``). Each bond alone was stable, and each pair of bonds was not (lab runs). An AC run at 4 GHz showed where the output current returned: of 150 mA per volt of source, 94 mA came back through the follower's own wire, 45 mA through the middle's and 22 mA through the input stage's, whose wire carries the input current too (lab run). The follower's drain filter (13 ohm to vdd) and the decoupling to the middle ground joined the three grounds at RF, so the output current bounced the input stage's and the cascode's grounds. The three attempts below were recorded toward K above 1 with every wire at 1.0 nH.
+
+   1. Larger isolation resistors: R_S as three units in series (300 ohm) and R_FD as three units in parallel (35 ohm) gave K = 1.90 at tt and 0.35 at ff_cold with one 0.5 nH wire a pin (lab run on the split extraction). An ideal 100 ohm in place of R_FD gave 4.37 at ff_cold and 2.20 with four 1.0 nH wires, but at the follower's 8 mA a resistor of that size drops 0.8 V and puts M4 in triode.
+   2. Other returns: the cascode on the input stage's ground behind its own supply filter gave S11 above 0 dB and K = -1.75, the decoupling on the follower's ground gave K = -0.66, and the input stage and the middle on one ground gave K = -1.0 (lab runs of the schematic at tt).
+   3. A supply choke: M4's drain is fed from vdd through a coil outside the core, L_FD, and held to the follower's ground by C_FD alone, so that the output current has no path to vdd at RF. With L_FD at 3, 5 and 8 nH and R_S at 300 ohm, K at ff_cold with two 1.0 nH wires a pin was -0.19, 0.76 and 1.95 (lab runs on the split extraction). With 8 nH, two wires on the input stage's and the follower's pins and one on the middle's, K is above 7 at every corner and crossing in both modes, and above 2.1 with every wire at 1.0 nH (``signoff run`` and ``make crossings`` on the redrawn core). With R_S back at 34 ohm, K at 1.0 nH fell to 0.69 (lab run), so both changes stay.
+
+Input stage current behind R_S
+   The 300 ohm of R_S lowered M1's drain by 0.6 V, and M1's current fell from 2.09 to 1.80 mA at tt, because the short channel makes it follow its drain voltage while the replica stays diode-connected. The noise figure at ss_hot rose from 4.65 to 4.89 dB (``signoff sim ... noise`` on the redrawn core). A lab run with R_S in parallel gave 4.65 dB again. M1's mirror leg went from 8 plus 5 to 9 plus 7 PMOS units, which gives 4.65 dB at ss_hot and 3.44 dB at tt.
+
+Follower's ground pin joined inside the core
+   A first assembly of the redrawn core joined the two fol_g ports on metal4 across rfout's metal4 riser, and LVS found rfout and fol_g shorted. Every pin that a single stage owns now lifts to metal5 right above its stage, below the metal4 band in which fol_g is joined.
+
+Model noise with the package's resistors
+   With the bond wires' and ground paths' resistors in the model's core deck, the model's noise figure rose to 7.3 dB at 3.1 GHz at ff_cold against 2.39 dB from the noise bench. The noise of a shared ground resistor reaches the pins of every stage at once, and the model takes the stages' noise as independent. These resistors are noiseless in the model's deck, and they add at most 0.007 dB to the noise bench's figure (lab runs with and without their noise). The model still lies 0.75 dB above the noise bench at 3.1 GHz at ff_cold, near the input stage's lower pole, and within 0.06 dB across the band at the other corners (``make signoff``, 2026-12-23). The stages' own noise is also correlated through the shared bond wires there, which a cascade of independent two-ports cannot hold.
+
+Metal under and beside the MIMs
+   The first redrawn blocks failed the kit's capm.10 (poly, local interconnect and metal1 across a capacitor's edge) and capm.11 (other metal3 within 1.34 um of a capacitor). Every block now keeps its wiring clear of the capacitors by that distance.
+
+Stale GDS in a block check
+   A block script that had lost its final write left the previous GDS in place, and the block's DRC and LVS passed on a drawing that the script no longer made. Every block script ends by writing its views, and ``make layout`` starts from an empty folder and fails when a script writes no view.
+
+Resistor implant lost
+   Setting Magic's full DRC style in a block script before it wrote the GDS left the resistors without their implant layer, and LVS read them as generic poly resistors. The scripts keep the default style when they write.

@@ -35,7 +35,7 @@ def main():
     if LAYERS.is_file():
         view.load_layer_props(str(LAYERS))
     view.zoom_fit()
-    view.save_image(str(PNG), 1200, 480)
+    view.save_image(str(PNG), 900, 700)
     add_text_chunk(PNG, "Comment", NOTE)
     print(f"plot_layout: wrote {PNG}")
     return 0

@@ -42,18 +42,6 @@ source layout/stage_units.tcl
 
 # Local procedures
 
-# Look up a size or the unit count of a device in the table
-proc size {instance key} {
-    global devices
-    foreach {name device sizes units nets} $devices {
-        if {$name eq $instance} {
-            if {$key eq "units"} { return $units }
-            return [dict get $sizes $key]
-        }
-    }
-    error "no device $instance"
-}
-
 # Draw a short replica row whose fingers have gate contacts at both ends
 # The finger pitch is stretched to 0.54 um (min_effl), so each end of every
 # finger takes its own poly contact without the generator's alternation.
@@ -154,34 +142,6 @@ proc ring_tie {row side} {
 }
 
 
-# Count the cuts of one via layer inside a box
-proc cuts {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    feedback clear
-    cif see $layer
-    set count [feedback count]
-    feedback clear
-    return $count
-}
-
-# Print one electromigration line, against the kit's limit for the layer
-set em_limits {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49 met1 2.8 met2 2.8 met3 6.8 met4 6.8 met5 10.17}
-proc em_cuts {path current count layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set per [expr {$current / $count}]
-    puts [format "em %s: %.1f mA, %d %s cuts, %.3f mA a cut, limit %.2f, %.0f %%" \
-        $path $current $count $layer $per $limit [expr {100.0 * $per / $limit}]]
-}
-
-proc em_width {path current width layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set density [expr {$current / $width}]
-    puts [format "em %s: %.1f mA, %s %.2f um wide, %.2f mA/um, limit %.2f, %.0f %%" \
-        $path $current $layer $width $density $limit [expr {100.0 * $density / $limit}]]
-}
-
 # Place a resistor by its center line, its top head level with the others
 proc place_res {name x} {
     global units res_top
@@ -267,11 +227,11 @@ res_unit ${block}_rbias sky130_fd_pr__res_high_po_0p35 [size XRBIAS l]
 res_unit ${block}_rd sky130_fd_pr__res_high_po_5p73 [size XRD l]
 res_unit ${block}_rf sky130_fd_pr__res_high_po_0p69 [size XRFCS l]
 res_unit ${block}_rl sky130_fd_pr__res_high_po_0p69 [size XRCAS l]
-mos_unit ${block}_m2 sky130_fd_pr__nfet_01v8 [list w [size XM2 w] l [size XM2 l] nf [size XM2 units]] ndc psc both
-mos_unit ${block}_m3 sky130_fd_pr__nfet_01v8 [list w [size XM3 w] l [size XM3 l] nf [size XM3 units]] ndc psc both
-finger_unit ${block}_rcs [expr {[size XMRCS units] + [size XMCCS units] + 2}]
-finger_unit ${block}_rcas [expr {[size XMRCAS units] + 2}]
-finger_unit ${block}_lcas [size XMLCAS units]
+mos_unit ${block}_m2 sky130_fd_pr__nfet_01v8 [list w [size XM2 w] l [size XM2 l] nf [size XM2 count]] ndc psc both
+mos_unit ${block}_m3 sky130_fd_pr__nfet_01v8 [list w [size XM3 w] l [size XM3 l] nf [size XM3 count]] ndc psc both
+finger_unit ${block}_rcs [expr {[size XMRCS count] + [size XMCCS count] + 2}]
+finger_unit ${block}_rcas [expr {[size XMRCAS count] + 2}]
+finger_unit ${block}_lcas [size XMLCAS count]
 puts "Units generated"
 
 load $block -silent
@@ -324,7 +284,7 @@ set lcas [place_fingers ${block}_lcas $lcas_ring_l $row_y]
 set rd_y1 [expr {$row_y - [unit_h ${block}_rd] / 2.0}]
 set rd_placed {}
 set x [expr {$drop_x2 + 1.2}]
-for {set k 0} {$k < [size XRD units]} {incr k} {
+for {set k 0} {$k < [size XRD count]} {incr k} {
     lappend rd_placed [place ${block}_rd $x $rd_y1]
     set x [expr {$x + [unit_w ${block}_rd] + 1.0}]
 }
@@ -348,14 +308,14 @@ foreach x [list [expr {$rcs_center - $res_pitch}] $rcs_center] {
 set rfcas {}
 set rcasl_chain {}
 set x $m3_join_x
-foreach count [list [size XRFCAS units] [expr {[size XRCAS units] + [size XRCASL units]}]] \
+foreach count [list [size XRFCAS count] [expr {[size XRCAS count] + [size XRCASL count]}]] \
         name [list ${block}_rf ${block}_rl] list_name {rfcas rcasl_chain} {
     for {set k 0} {$k < $count} {incr k} {
         lappend $list_name [place_res $name $x]
         set x [expr {$x + $res_pitch}]
     }
 }
-set rcas_last [expr {[size XRCAS units] - 1}]
+set rcas_last [expr {[size XRCAS count] - 1}]
 puts "Resistors placed"
 
 # Strap the gain device and the cascode

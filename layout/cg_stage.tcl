@@ -45,39 +45,10 @@ set replica_dummies 1
 set tie_w 1.0
 set tie_pitch 9.0
 
-proc size {instance key} {
-    global devices
-    foreach {name device sizes count nets} $devices {
-        if {$name eq $instance} {
-            if {$key eq "count"} { return $count }
-            return [dict get $sizes $key]
-        }
-    }
-    error "no device $instance"
-}
-
 source layout/stage_units.tcl
 
 # Local procedures
 
-set em_limits {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49 met1 2.8 met2 2.8 met3 6.8 met4 6.8 met5 10.17}
-
-# Print one electromigration line, against the kit's limit for the layer
-proc em_cuts {path current count layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set per [expr {$current / $count}]
-    puts [format "em %s: %.2f mA, %d %s cuts, %.3f mA a cut, limit %.2f, %.0f %%" \
-        $path $current $count $layer $per $limit [expr {100.0 * $per / $limit}]]
-}
-
-proc em_width {path current width layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set density [expr {$current / $width}]
-    puts [format "em %s: %.2f mA, %s %.2f um wide, %.2f mA/um, limit %.2f, %.0f %%" \
-        $path $current $layer $width $density $limit [expr {100.0 * $density / $limit}]]
-}
 
 # Stack vias from metal1 to metal4 in one box, and return the cut counts
 proc full_stack {x1 y1 x2 y2} {

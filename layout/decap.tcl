@@ -25,23 +25,10 @@ set pad_half 6.9
 set tap_x 8.0
 set tap_len 2.4
 
-proc size {instance key} {
-    global devices
-    foreach {name device sizes count nets} $devices {
-        if {$name eq $instance} {
-            if {$key eq "count"} { return $count }
-            return [dict get $sizes $key]
-        }
-    }
-    error "no device $instance"
-}
-
 source layout/stage_units.tcl
 
 # Local procedures
 
-set sheet_ohms {met3 0.047 met5 0.0285}
-set cut_ohms {via1 4.5 via2 3.41 via3 3.41 via4 0.38}
 
 # Tie the substrate to the metal3 sheet with a short tap
 proc substrate_tap {x1 x2 y} {

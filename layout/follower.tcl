@@ -45,41 +45,10 @@ set res_pitch 2.0
 set line_w 0.6
 set line_pitch 1.2
 
-proc size {instance key} {
-    global devices
-    foreach {name device sizes count nets} $devices {
-        if {$name eq $instance} {
-            if {$key eq "count"} { return $count }
-            return [dict get $sizes $key]
-        }
-    }
-    error "no device $instance"
-}
-
 source layout/stage_units.tcl
 
 # Local procedures
 
-set em_limits {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49 met1 2.8 met2 2.8 met3 6.8 met4 6.8 met5 10.17}
-set sheet_ohms {met3 0.047 met4 0.047 met5 0.0285}
-set cut_ohms {via1 4.5 via2 3.41 via3 3.41 via4 0.38}
-
-# Print one electromigration line, against the kit's limit for the layer
-proc em_cuts {path current count layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set per [expr {$current / $count}]
-    puts [format "em %s: %.2f mA, %d %s cuts, %.3f mA a cut, limit %.2f, %.0f %%" \
-        $path $current $count $layer $per $limit [expr {100.0 * $per / $limit}]]
-}
-
-proc em_width {path current width layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set density [expr {$current / $width}]
-    puts [format "em %s: %.2f mA, %s %.2f um wide, %.2f mA/um, limit %.2f, %.0f %%" \
-        $path $current $layer $width $density $limit [expr {100.0 * $density / $limit}]]
-}
 
 # Give the diffusion columns, fingers and ring of a placed MOS unit
 proc fet_points {name cx cy} {

@@ -341,34 +341,6 @@ proc rail_tie {x rails main_y1 main_y2} {
     via via3 [expr {$x - 0.5}] [expr {$main_y1 + 0.2}] [expr {$x + 0.5}] [expr {$main_y2 - 0.2}]
 }
 
-# Count the cuts of one via layer inside a box
-proc cuts {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    feedback clear
-    cif see $layer
-    set count [feedback count]
-    feedback clear
-    return $count
-}
-
-# Print electromigration lines against the kit's limit for the layer
-set em_limits {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 met1 2.8 met2 2.8 met3 6.8 met4 6.8}
-proc em_cuts {path current count layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set per [expr {$current / $count}]
-    puts [format "em %s: %.1f mA, %d %s cuts, %.3f mA a cut, limit %.2f, %.0f %%" \
-        $path $current $count $layer $per $limit [expr {100.0 * $per / $limit}]]
-}
-
-proc em_width {path current width layer} {
-    global em_limits
-    set limit [dict get $em_limits $layer]
-    set density [expr {$current / $width}]
-    puts [format "em %s: %.1f mA, %s %.2f um wide, %.2f mA/um, limit %.2f, %.0f %%" \
-        $path $current $layer $width $density $limit [expr {100.0 * $density / $limit}]]
-}
-
 # Label a port and give it its use and class
 set port_kind {vdd {power inout} vss {ground inout} hg {signal input} iref {signal input}}
 proc port_pin {name layer x1 y1 x2 y2} {

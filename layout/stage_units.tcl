@@ -1,6 +1,6 @@
 # Drawing procedures of the signal-path stages
 
-# Sourced by cg_stage.tcl, cascode_stage.tcl and follower.tcl after their sizes.
+# Sourced by every block script after its device table.
 
 # Paint in microns on the 5 nm grid
 
@@ -31,6 +31,51 @@ proc stack {x1 y1 x2 y2 low high} {
     for {set level $low} {$level < $high} {incr level} {
         via [lindex {- via1 via2 via3 via4} $level] $x1 $y1 $x2 $y2
     }
+}
+
+# Look up a size or unit count in the script's device table
+proc size {instance key} {
+    global devices
+    foreach {name device sizes count nets} $devices {
+        if {$name eq $instance} {
+            if {$key eq "count"} { return $count }
+            return [dict get $sizes $key]
+        }
+    }
+    error "no device $instance"
+}
+
+# Kit limits and resistances for the electromigration and ground path lines
+# The limits are the technology LEF's averages at 90 C (mA a cut, mA/um).
+set em_limits {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49 met1 2.8 met2 2.8 met3 6.8 met4 6.8 met5 10.17}
+set sheet_ohms {met1 0.125 met2 0.125 met3 0.047 met4 0.047 met5 0.0285}
+set cut_ohms {mcon 9.3 via1 4.5 via2 3.41 via3 3.41 via4 0.38}
+
+# Print one electromigration line against the kit's limit for the layer
+proc em_cuts {path current count layer} {
+    global em_limits
+    set limit [dict get $em_limits $layer]
+    set per [expr {$current / $count}]
+    puts [format "em %s: %.2f mA, %d %s cuts, %.3f mA a cut, limit %.2f, %.0f %%" \
+        $path $current $count $layer $per $limit [expr {100.0 * $per / $limit}]]
+}
+
+proc em_width {path current width layer} {
+    global em_limits
+    set limit [dict get $em_limits $layer]
+    set density [expr {$current / $width}]
+    puts [format "em %s: %.2f mA, %s %.2f um wide, %.2f mA/um, limit %.2f, %.0f %%" \
+        $path $current $layer $width $density $limit [expr {100.0 * $density / $limit}]]
+}
+
+# Count the cuts that Magic has drawn of one via layer inside a box
+proc cuts {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    feedback clear
+    cif see $layer
+    set count [feedback count]
+    feedback clear
+    return $count
 }
 
 # Measure boxes given as x1 y1 x2 y2
@@ -243,23 +288,31 @@ proc place_mos {name x y} {
     return $cx
 }
 
+# Give a placed MOS row's finger count, half width, first and last column,
+# column pitch and guard ring edges, in core coordinates
+proc row_frame {name cx} {
+    global units
+    set info [dict get $units $name]
+    set nf [dict get $info nf]
+    lassign [dict get $info columns] column_x1 - column_x2 -
+    lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set x0 [expr {$cx + $column_x1 + 0.085}]
+    set xn [expr {$cx + $column_x2 - 0.085}]
+    return [dict create nf $nf half [expr {[dict get $info w] / 2.0}] x0 $x0 xn $xn \
+        pitch [expr {($xn - $x0) / $nf}] ring_x1 $ring_x1 ring_y1 $ring_y1 ring_x2 $ring_x2 ring_y2 $ring_y2 \
+        ring_l [expr {$cx + $ring_x1 + 0.085}] ring_r [expr {$cx + $ring_x2 - 0.085}]]
+}
+
 # Strap an RF MOS row
 # Columns of parity up_parity go to the upper metal3 plate and the others to
 # the lower one. The gate bars run inside the guard ring and join outside it on
-# gate_side (l or r). With l under 0.26 um the generator contacts each finger at
+# gate_side (l or r). A unit drawn without "both" has each finger contacted at
 # one end only, alternating, so both bars are needed.
 proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
     global units
     set info [dict get $units $name]
-    set nf [dict get $info nf]
-    set half [expr {[dict get $info w] / 2.0}]
-    lassign [dict get $info columns] column_x1 - column_x2 -
-    set x0 [expr {$cx + $column_x1 + 0.085}]
-    set xn [expr {$cx + $column_x2 - 0.085}]
-    set pitch [expr {($xn - $x0) / $nf}]
-    lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
-    set ring_l [expr {$cx + $ring_x1 + 0.085}]
-    set ring_r [expr {$cx + $ring_x2 - 0.085}]
+    set frame [row_frame $name $cx]
+    dict with frame {}
 
     # Drop vias on the diffusion columns
     for {set i 0} {$i <= $nf} {incr i} {
@@ -326,15 +379,8 @@ proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
 proc split_straps {name cx cy up_parity up_ext down_ext} {
     global units
     set info [dict get $units $name]
-    set nf [dict get $info nf]
-    set half [expr {[dict get $info w] / 2.0}]
-    lassign [dict get $info columns] column_x1 - column_x2 -
-    set x0 [expr {$cx + $column_x1 + 0.085}]
-    set xn [expr {$cx + $column_x2 - 0.085}]
-    set pitch [expr {($xn - $x0) / $nf}]
-    lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
-    set ring_l [expr {$cx + $ring_x1 + 0.085}]
-    set ring_r [expr {$cx + $ring_x2 - 0.085}]
+    set frame [row_frame $name $cx]
+    dict with frame {}
 
     # Lift every column in its own half and run its stub out of the row
     set up_count 0

@@ -216,3 +216,21 @@ def test_coils_without_coupling_fail(tmp_path):
     with pytest.raises(BlockError):
         read_coils(path)
     assert read_coils(blocks.ROOT / "spice" / "coils.spice")["tcoil"][2] > 0
+
+
+def test_coils_keep_the_signal_path_only():
+    print("checking that the coil reader keeps the signal path's coils, on any ground, and leaves the supply choke out")
+    coils = read_coils(blocks.ROOT / "spice" / "coils.spice")
+    assert set(coils) == {"ls", "ld1", "lg", "tcoil"}
+    assert coils["ls"][0] == "rfin" and coils["ls"][1] == "vss_in"
+    assert abs(coils["ls"][2] - 8.54e-9) < 1e-12
+    assert abs(coils["ld1"][2] - 5.36e-9) < 1e-12
+
+
+def test_missing_signal_coil_fails(tmp_path):
+    print("checking that a coil missing from the signal path fails, whatever its ground is called")
+    text = (blocks.ROOT / "spice" / "coils.spice").read_text()
+    path = tmp_path / "coils.spice"
+    path.write_text(text.replace("xls rfin vss_in vss_in coil", "xlsx rfin vss_in vss_in coil"))
+    with pytest.raises(BlockError):
+        read_coils(path)
