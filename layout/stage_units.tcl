@@ -303,6 +303,16 @@ proc row_frame {name cx} {
         ring_l [expr {$cx + $ring_x1 + 0.085}] ring_r [expr {$cx + $ring_x2 - 0.085}]]
 }
 
+# Lift one end's gate contacts to metal2 with a metal1 pad and via1 along the row
+proc gate_pad {x1 x2 cy sign gate_low} {
+    set y1 [expr {$cy + $sign * $gate_low}]
+    set y2 [expr {$cy + $sign * ($gate_low + 0.31)}]
+    rect m1 $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+    set y1 [expr {$cy + $sign * ($gate_low + 0.025)}]
+    set y2 [expr {$cy + $sign * ($gate_low + 0.285)}]
+    via via1 $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+
 # Strap an RF MOS row
 # Columns of parity up_parity go to the upper metal3 plate and the others to
 # the lower one. The gate bars run inside the guard ring and join outside it on
@@ -349,12 +359,7 @@ proc mos_straps {name cx cy up_parity gate_side up_ext down_ext} {
         set bar_x2 $pad_x2
     }
     foreach sign {1 -1} {
-        set y1 [expr {$cy + $sign * $gate_low}]
-        set y2 [expr {$cy + $sign * ($gate_low + 0.31)}]
-        rect m1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
-        set y1 [expr {$cy + $sign * ($gate_low + 0.025)}]
-        set y2 [expr {$cy + $sign * ($gate_low + 0.285)}]
-        via via1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        gate_pad $pad_x1 $pad_x2 $cy $sign $gate_low
         set y1 [expr {$cy + $sign * ($gate_low - 0.025)}]
         set y2 [expr {$cy + $sign * ($gate_low + 0.335)}]
         rect m2 $bar_x1 [expr {min($y1, $y2)}] $bar_x2 [expr {max($y1, $y2)}]
@@ -416,12 +421,7 @@ proc split_straps {name cx cy up_parity up_ext down_ext} {
     set right_x1 [expr {$ring_r + 0.6}]
     set right_x2 [expr {$ring_r + 1.6}]
     foreach sign {1 -1} {
-        set y1 [expr {$cy + $sign * $gate_low}]
-        set y2 [expr {$cy + $sign * ($gate_low + 0.31)}]
-        rect m1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
-        set y1 [expr {$cy + $sign * ($gate_low + 0.025)}]
-        set y2 [expr {$cy + $sign * ($gate_low + 0.285)}]
-        via via1 $pad_x1 [expr {min($y1, $y2)}] $pad_x2 [expr {max($y1, $y2)}]
+        gate_pad $pad_x1 $pad_x2 $cy $sign $gate_low
         set y1 [expr {$cy + $sign * ($gate_low - 0.025)}]
         rect m2 $left_x1 [expr {min($y1, $cy + $sign * $gate_high)}] $right_x2 [expr {max($y1, $cy + $sign * $gate_high)}]
     }
