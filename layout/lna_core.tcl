@@ -30,7 +30,8 @@ set edge_tol 0.5
 set via4_pitch 1.6
 
 # Sheet and cut resistances of the kit (ohm/sq, ohm a cut)
-set sheet {metal3 0.047 metal4 0.047 metal5 0.0285}
+set metal4_ohms 0.047
+set metal5_ohms 0.0285
 set via4_ohms 0.38
 
 if {![info exists block_path]} {set block_path {build/layout}}
@@ -393,11 +394,11 @@ lassign $drop(cascode_stage,vss) x1 x2 drop_len
 set drop_w [expr {$x2 - $x1}]
 set drop_cuts [via4_cuts $x1 $bus_y(vss) $x2 [expr {$bus_y(vss) + $bus_w}]]
 set along [expr {abs(($x1 + $x2) / 2.0 - ($vss_x1 + $vss_x2) / 2.0)}]
-set stacked3 [expr {1.0 / (2 / 0.047 + 1 / 0.0285)}]
-set stacked2 [expr {0.047 / 2}]
+set stacked3 [expr {1.0 / (2 / $metal4_ohms + 1 / $metal5_ohms)}]
+set stacked2 [expr {$metal4_ohms / 2}]
 set crossing [expr {$bus_y(vss) + $bus_w / 2.0 - ($bus_y(vdd) - $space)}]
 set below [expr {$bus_y(vdd) - $space}]
-set ohms [expr {($drop_len + $bus_w / 2.0) / $drop_w * 0.047 + $via4_ohms / $drop_cuts + $along / $bus_w * 0.0285 \
+set ohms [expr {($drop_len + $bus_w / 2.0) / $drop_w * $metal4_ohms + $via4_ohms / $drop_cuts + $along / $bus_w * $metal5_ohms \
     + $crossing / $pin_w * $stacked2 + $below / $pin_w * $stacked3}]
 puts [format "ground path vss (assembly): %.4f ohm, %.1f sq metal4 drop, %d via4 cuts, %.1f sq metal5 bus, %.1f sq strap over the vdd bus, %.1f sq strap below it" \
     $ohms [expr {($drop_len + $bus_w / 2.0) / $drop_w}] $drop_cuts [expr {$along / $bus_w}] [expr {$crossing / $pin_w}] [expr {$below / $pin_w}]]
