@@ -64,12 +64,7 @@ proc place_fingers {name x y} {
     set first [expr {$cx + [dict get $info first]}]
     set pitch [dict get $info pitch]
     set nf [dict get $info nf]
-    set columns {}
-    set fingers {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend columns [expr {$first + $i * $pitch}]
-        if {$i < $nf} { lappend fingers [expr {$first + ($i + 0.5) * $pitch}] }
-    }
+    lassign [finger_columns $first $pitch $nf] columns fingers
     lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
     return [dict create columns $columns fingers $fingers cy $y pad [dict get $info pad] \
         ring_l [expr {$cx + $ring_x1 + 0.2}] ring_r [expr {$cx + $ring_x2 - 0.2}] \

@@ -58,12 +58,7 @@ proc fet_points {name cx cy} {
     lassign [dict get $info columns] column_x1 - column_x2 -
     set x0 [expr {$cx + $column_x1 + 0.085}]
     set pitch [expr {($column_x2 - $column_x1 - 0.17) / $nf}]
-    set columns {}
-    set fingers {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend columns [expr {$x0 + $i * $pitch}]
-        if {$i < $nf} { lappend fingers [expr {$x0 + ($i + 0.5) * $pitch}] }
-    }
+    lassign [finger_columns $x0 $pitch $nf] columns fingers
     lassign [dict get $info ring] ring_x1 ring_y1 ring_x2 ring_y2
     lassign [dict get $info gate] - gate_y1 - gate_y2
     return [dict create columns $columns fingers $fingers cy $cy half [expr {[dict get $info w] / 2.0}] \

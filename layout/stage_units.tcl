@@ -288,6 +288,17 @@ proc place_mos {name x y} {
     return $cx
 }
 
+# List the diffusion column and finger center x of a row of nf fingers
+proc finger_columns {x0 pitch nf} {
+    set columns {}
+    set fingers {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {$x0 + $i * $pitch}]
+        if {$i < $nf} { lappend fingers [expr {$x0 + ($i + 0.5) * $pitch}] }
+    }
+    return [list $columns $fingers]
+}
+
 # Give a placed MOS row's finger count, half width, first and last column,
 # column pitch and guard ring edges, in core coordinates
 proc row_frame {name cx} {
