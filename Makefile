@@ -7,7 +7,7 @@ BENCHES := sparam noise p1db supply function stages decoupling model
 BLOCKS := cg_stage cascode_stage follower mirror_bank decap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps layout layout-png pytest sim signoff test p1db-steps crossings iip3 flatness touchstone datasheet-plots clean
+.PHONY: all budget deps coils layout layout-png pytest sim signoff test p1db-steps crossings iip3 flatness kit-spirals touchstone datasheet-plots clean
 
 all: sim
 
@@ -15,20 +15,30 @@ all: sim
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Draw the core block by block, assemble it and extract it with merged fingers
+# Draw the core block by block, assemble it and extract it with merged fingers,
+# then draw each coil's spiral as a cell of its own and write the coil, route
+# and spiral netlists from the coil table into build/coils, where the sign-off
+# holds the committed copies in spice/ equal to them
 # Magic can end a failed script with status 0, so each step is judged by the
-# view that it must write.
+# views that it must write. The coil views are named from the rows of the
+# script's coil table.
+COIL_VIEWS = $(shell sed -n '/^set coil_table {/,/^}/s|^ *{\([^ ]*\) .*|build/layout/coil_\1.gds|p' layout/coils.tcl)
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	@for script in $(BLOCKS) lna_core extract; do \
+	@for script in $(BLOCKS) lna_core extract coils; do \
 		echo "== layout/$$script.tcl"; \
 		$(MAGIC) layout/$$script.tcl > build/layout/$$script.log 2>&1; \
-		view=build/layout/$$script.gds; \
-		[ $$script = extract ] && view=build/layout/lna_core.merged.spice; \
-		test -s $$view || { cat build/layout/$$script.log; echo "layout/$$script.tcl wrote no $$view"; exit 1; }; \
+		views=build/layout/$$script.gds; \
+		[ $$script = extract ] && views=build/layout/lna_core.merged.spice; \
+		[ $$script = coils ] && views="$(COIL_VIEWS)"; \
+		test -n "$$views" || { echo "layout/$$script.tcl has no view to check"; exit 1; }; \
+		for view in $$views; do \
+			test -s $$view || { cat build/layout/$$script.log; echo "layout/$$script.tcl wrote no $$view"; exit 1; }; \
+		done; \
 		tail -n 1 build/layout/$$script.log; \
 		grep "^ground path" build/layout/$$script.log || true; \
 	done
+	@$(PYTHON) -m model.coilnet build/coils
 
 # Draw the core's picture for the documents with KLayout's Python module
 PYTHON_EXE ?= python3
@@ -123,6 +133,12 @@ flatness: deps layout
 	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/flatness.sim.log
 	@$(PYTHON) -m model.records flatness $(MODEL_RUNS) $(RECORDS)/flatness_curves.txt | tee $(RECORDS)/flatness.md
 
+# Compare the coil expressions with the kit's three measured spiral models
+# A check of kind, outside CI: the kit's spirals are metal3 octagons, so the
+# table goes to build/kit_spirals and gates nothing.
+kit-spirals: deps
+	@$(PYTHON) -m model.kit_spirals
+
 # Write a Touchstone file for each corner and mode of the sparam bench
 # Old files are removed first, so that a corner dropped from the configuration
 # leaves no stale file behind.
@@ -135,9 +151,26 @@ touchstone: deps layout
 	@! grep -h "not measured\|^ERROR\|error:" $(TOUCHSTONE_DIR)/sim.log
 	@$(PYTHON) -m measure.touchstone build/signoff/klarwideband.sim.sparam/spec/sparam $(TOUCHSTONE_DIR)
 
-# Draw the datasheet curves from the last sign-off run
+# Run the noise, stages and model benches at ss_hot and tabulate the budget
+# Node capacitance and gain in both modes, and each group's share of the noise
+# factor at 4 GHz in high gain, outside CI.
+budget: deps layout
+	@mkdir -p $(RECORDS)
+	@for bench in noise stages; do \
+		signoff sim $(CONFIG) $$bench --corner ss_hot > $(RECORDS)/budget.$$bench.log 2>&1 || { cat $(RECORDS)/budget.$$bench.log; exit 1; }; \
+	done
+	@signoff sim $(CONFIG) model --corner ss_hot --at hg=0,1 > $(RECORDS)/budget.model.log 2>&1 || { cat $(RECORDS)/budget.model.log; exit 1; }
+	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/budget.*.log
+	@$(PYTHON) -m model.budget ss_hot | tee $(RECORDS)/budget.txt
+
+# Write the coil, route and spiral netlists from the coil table into spice/
+coils:
+	@$(PYTHON) -m model.coilnet
+
+# Draw the datasheet curves from the last sign-off run, and the floorplan
 datasheet-plots: deps
 	@$(PYTHON) doc/plot_datasheet.py
+	@$(PYTHON) doc/plot_floorplan.py
 
 clean:
 	rm -rf build spec

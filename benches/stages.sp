@@ -10,7 +10,7 @@ cblock source rfin 1n
 rload rfout 0 50
 
 .control
-save v(rfin) v(rfout) v(xdut.cs_in) v(xdut.fol_g)
+save v(rfin) v(rfout) v(xdut.cg_d) v(xdut.cs_in) v(xdut.cs_d) v(xdut.fol_g)
 foreach mode 1 0
 
   * Sweep one mode
@@ -34,6 +34,17 @@ foreach mode 1 0
     meas ac at_whole find whole at=$point
     echo "mode $mode at $point Hz: $&at_match $&at_step $&at_cascode $&at_follower $&at_whole"
   end
+
+  * Print the gain to each node of the budget at 4 GHz
+  let to_cg_d = db(v(xdut.cg_d)/v(rfin))
+  let to_cs_in = db(v(xdut.cs_in)/v(rfin))
+  let to_cs_d = db(v(xdut.cs_d)/v(xdut.cs_in))
+  let to_fol_g = db(v(xdut.fol_g)/v(xdut.cs_in))
+  meas ac node_cg_d find to_cg_d at=4e9
+  meas ac node_cs_in find to_cs_in at=4e9
+  meas ac node_cs_d find to_cs_d at=4e9
+  meas ac node_fol_g find to_fol_g at=4e9
+  echo "node gains (dB) in mode $mode at 4 GHz, cg_d and cs_in over rfin, cs_d and fol_g over cs_in: $&node_cg_d $&node_cs_in $&node_cs_d $&node_fol_g"
 
   * Find the -1 dB frequency of the output stages from cs_in into 50 ohm
   meas ac output_reference find output_stages at=3.1e9

@@ -15,7 +15,7 @@ vsupply vsupply 0 pwl(0 0 10u {vdd})
 vmode mode 0 pwl(0 0 10u {mode_high} 25u {mode_high} 25.001u 0 45u 0 45.001u {mode_high})
 
 .control
-save i(vsupply) v(vsupply) v(xdut.fol_g) i(l.xdut.xcoils.xld1.lcoil) i(l.xdut.xcoils.lta)
+save i(vsupply) v(vsupply) v(xdut.fol_g) i(l.xdut.xcoils.xld1.lwhole) i(l.xdut.xcoils.xtcoil.la)
 save @m.xdut.xref.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
 tran 10n 64u 0 20n
 meas tran hg_first avg i(vsupply) from=19u to=20u
@@ -30,11 +30,11 @@ meas tran reference_current find @m.xdut.xref.xmref.msky130_fd_pr__nfet_01v8[id]
 * L_D1 carries M1's current and L_A carries the cascode's. The follower's drain
 * is fed inside the core, so its current is read as the rest of the supply
 * current, together with the bias.
-meas tran cg_ma avg i(l.xdut.xcoils.xld1.lcoil) from=19u to=20u
-meas tran cascode_ma avg i(l.xdut.xcoils.lta) from=19u to=20u
+meas tran cg_ma avg i(l.xdut.xcoils.xld1.lwhole) from=19u to=20u
+meas tran cascode_ma avg i(l.xdut.xcoils.xtcoil.la) from=19u to=20u
 meas tran fol_g_level avg v(xdut.fol_g) from=19u to=20u
-meas tran cg_lp_ma avg i(l.xdut.xcoils.xld1.lcoil) from=43u to=44u
-meas tran cascode_lp_ma avg i(l.xdut.xcoils.lta) from=43u to=44u
+meas tran cg_lp_ma avg i(l.xdut.xcoils.xld1.lwhole) from=43u to=44u
+meas tran cascode_lp_ma avg i(l.xdut.xcoils.xtcoil.la) from=43u to=44u
 let cg_hg = 1000*cg_ma
 let cascode_hg = 1000*cascode_ma
 let rest_hg = -1000*hg_first - cg_hg - cascode_hg

@@ -38,41 +38,332 @@ Pins
 
 The core ``lna_core`` adds the pins iref (from ``bias_ref``) and the coil terminals cg_d, cg_supply, cs_in, cs_d, td_r, fol_g and fol_d. Every coil terminal and rfout is a met5 pin on the core's top edge. vss_in is a met5 rail along the core's left edge, vss_out one along its right edge, and vss and vdd leave the core's bottom edge beside each other, next to hg and iref.
 
-.. list-table:: Coils outside the core (``spice/coils.spice``), each with a Q of 10 at 4 GHz and 10 fF per terminal
+Coils
+-----
+
+The five coils stand outside the core, in one row above it (Floorplan). Each is a square met5 spiral with a met4 underpass, drawn by ``layout/coils.tcl`` from the coil table at its head, and each is simulated as the pi model of its geometry (``model/spiral.py``), which ``make coils`` writes into ``spice/coils.spice``. The model has the inductance of the current-sheet expression (Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances", 1999), the series resistance of the trace at 4 GHz with its skin and proximity effect (Kuhn and Ibrahim's expression), never less than that of a Q of 10, the capacitance of the trace to the substrate with the kit's metal5 values as Magic extracts them, the capacitance across the coil (underpass and turn to turn) and, for the T-coil, between its windings, and the substrate under the spiral reached through its spreading resistance. The substrate's resistivity is taken as 10 ohm cm, which is an assumption and not a kit figure.
+
+.. list-table:: Coil connections
    :header-rows: 1
 
    * - Coil
-     - From
-     - To
-     - Value
-   * - L_S
+     - From (terminal a)
+     - To (terminal b)
+     - Substrate returns to
+   * - L_S (ls)
      - rfin
      - vss_in
-     - 8.54 nH
-   * - L_D1
+     - vss_in
+   * - L_D1 (ld1)
      - cg_supply
      - cg_d
-     - 5.36 nH
-   * - L_G
+     - vss_in
+   * - L_G (lg)
      - cg_d
      - cs_in
-     - 11.17 nH
-   * - L_A (T-coil)
-     - td_r
-     - cs_d
-     - 2.25 nH
-   * - L_B (T-coil)
-     - cs_d
-     - fol_g
-     - 1.72 nH, coupled to L_A with k = +0.40
-   * - L_FD (supply choke)
+     - vss_in
+   * - T-coil (tcoil), tap on cs_d
+     - td_r (outer winding, L_A)
+     - fol_g (inner winding, L_B)
+     - vss
+   * - L_FD (lfd, supply choke)
      - vdd
      - fol_d
-     - 8 nH
+     - vss_out
 
-The two halves of the T-coil must be wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. With the opposite sense the output path no longer fills the valley of the input stage's load, and the model's gain outside the band rises 6.6 to 8.4 dB above the in-band minimum (faults check of the sign-off run, with the planted fault ``tests/faults/tcoil_coupling_sign.patch``).
+.. list-table:: Coils as drawn and modelled (python3 -m model.coilnet report)
+   :header-rows: 1
 
-L_FD feeds the follower's drain, which carries 8 mA at tt, and parts the output stage's ground from vdd at RF. Return L_S to vss_in, next to the pin, and not to another ground.
+   * - Coil
+     - Turns, width / spacing, outer (um)
+     - L sheet / segments (nH)
+     - Own Q at 4 GHz, 27 C
+     - Series R at 27 C (ohm)
+     - C to substrate (fF)
+     - C across (fF)
+     - Self-resonance, one end grounded (GHz)
+     - Substrate R (ohm)
+     - Area (mm2)
+   * - ls
+     - 3, 5.6 / 1.9, 225
+     - 4.47 / 4.33
+     - 7.4
+     - 15.27
+     - 180
+     - 18.5
+     - 11.2
+     - 197
+     - 0.0506
+   * - ld1
+     - 4, 6.2 / 2.2, 158
+     - 3.51 / 3.41
+     - 7.5
+     - 11.79
+     - 156
+     - 17.8
+     - 14.3
+     - 280
+     - 0.0250
+   * - lg
+     - 2, 4.6 / 2.8, 72
+     - 0.46 / 0.43
+     - 3.5
+     - 3.24
+     - 42
+     - 5.1
+     - inf
+     - 615
+     - 0.0052
+   * - tcoil
+     - 7, 4.1 / 1.8, 130
+     - 5.87 / 5.70 (L_A 5.15 / 4.99, L_B 0.15 / 0.14, M 0.288 / 0.286, k 0.33)
+     - 7.6
+     - 19.45
+     - 142
+     - 30.9
+     - 8.8
+     - 341
+     - 0.0169
+   * - lfd
+     - 6, 6 / 2, 180
+     - 7.21 / 7.04
+     - 9.4
+     - 19.23
+     - 222
+     - 24.4
+     - 8.4
+     - 246
+     - 0.0324
+
+.. list-table:: Routes from the core's pins to the coils (python3 -m model.coilnet report)
+   :header-rows: 1
+
+   * - From
+     - To
+     - Length (um)
+     - Width (um)
+     - C (fF)
+     - R at 27 C (ohm)
+     - L (nH)
+   * - rfin
+     - ls_a
+     - 465
+     - 6
+     - 53.7
+     - 2.21
+     - 0.498
+   * - vss_in
+     - ls_b
+     - 426
+     - 6
+     - 49.3
+     - 2.02
+     - 0.449
+   * - cg_supply
+     - ld1_a
+     - 263
+     - 6
+     - 30.5
+     - 1.25
+     - 0.253
+   * - cg_d
+     - ld1_b
+     - 213
+     - 6
+     - 24.7
+     - 1.01
+     - 0.196
+   * - cg_d
+     - lg_a
+     - 70
+     - 6
+     - 8.1
+     - 0.33
+     - 0.049
+   * - cs_in
+     - lg_b
+     - 102
+     - 6
+     - 11.8
+     - 0.49
+     - 0.079
+   * - td_r
+     - tcoil_a
+     - 86
+     - 6
+     - 9.9
+     - 0.41
+     - 0.063
+   * - cs_d
+     - tcoil_tap
+     - 20
+     - 6
+     - 2.3
+     - 0.10
+     - 0.009
+   * - fol_g
+     - tcoil_b
+     - 103
+     - 6
+     - 11.9
+     - 0.49
+     - 0.080
+   * - vdd
+     - lfd_a
+     - 383
+     - 6
+     - 44.3
+     - 1.82
+     - 0.396
+   * - fol_d
+     - lfd_b
+     - 56
+     - 6
+     - 6.4
+     - 0.26
+     - 0.036
+   * - rfout
+     - edge
+     - 20
+     - 6
+     - 2.3
+     - 0.10
+     - 0.009
+
+L is given twice: by the current-sheet expression, which the benches use, and by the straight segments' partial inductances (Greenhouse's method with Grover's expressions). The two agree within 3.3 % except for L_G and the T-coil's inner half L_B, where they part by 6.5 and 7.2 % (Known limits). Series R is the sum over the windings at 27 C, and it rises 3.5e-3 a kelvin. The self-resonance is read from the model with terminal b grounded. L_D1's and L_G's capacitance are part of the input stage's load, which has no capacitor of its own at cg_d, and L_S's is part of the input's tank with the pad and M1. L_FD is a choke, whose 8.4 GHz resonance lies above the band.
+
+The T-coil is one tapped spiral: L_A is its outer six turns from td_r to the tap and L_B its inner turn from the tap to fol_g, wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. Its coupling is 0.331 from the geometry, and 0.310 with the 20 um route from the tap to cs_d, whose own inductance adds to both halves. If you swap the T-coil's ends, the gain falls by about 10 dB (faults check of the sign-off run, with the planted fault ``tests/faults/tcoil_ends_swapped.patch``).
+
+``signoff run signoff/coils.toml`` checks every drawn spiral: DRC and LVS (each spiral is cut into its pieces by short met5 resistors, ``spice/spirals.spice``), and Magic's capacitance-only extraction against the model. The model's capacitance to the substrate lies 2 to 11 % above the extraction, and its capacitance between the T-coil's windings 3 % below it. Across the terminals the model lies within 10 % of the extraction for every coil but L_G, whose 2.6 fF is 20 % below the 3.3 fF extracted, a listed miss of the rows, which hold within 15 % (``signoff run signoff/coils.toml``, 2026-12-23).
+
+Budget
+------
+
+The budget below is at ss_hot, where the gain and the noise figure are lowest, from ``make budget`` on 2026-12-23 (the noise, stages and model benches at ss_hot, then ``python3 -m model.budget``). A node's capacitance is the extracted core's own at that pin with the other pins shorted, the coils' terminal capacitance to the substrate on it, and the routes' capacitance from it. The gain at cg_d and cs_in is taken from rfin, and at cs_d and fol_g from cs_in. td_r has no gain column, since the stages bench does not probe it.
+
+.. list-table:: Node capacitance and gain at ss_hot and 4 GHz (``make budget``)
+   :header-rows: 1
+
+   * - Node
+     - Mode
+     - Core (fF)
+     - Coil terminals (fF)
+     - Routes (fF)
+     - Total (fF)
+     - Gain (dB)
+   * - cg_d
+     - HG
+     - 147
+     - 99
+     - 33
+     - 279
+     - 14.01
+   * - cs_in
+     - HG
+     - 129
+     - 21
+     - 12
+     - 162
+     - 14.51
+   * - cs_d
+     - HG
+     - 60
+     - 71
+     - 2
+     - 134
+     - 8.60
+   * - td_r
+     - HG
+     - 104
+     - 65
+     - 10
+     - 179
+     - -
+   * - fol_g
+     - HG
+     - 256
+     - 6
+     - 12
+     - 274
+     - 9.25
+   * - cg_d
+     - LP
+     - 142
+     - 99
+     - 33
+     - 274
+     - 12.53
+   * - cs_in
+     - LP
+     - 127
+     - 21
+     - 12
+     - 160
+     - 13.02
+   * - cs_d
+     - LP
+     - 58
+     - 71
+     - 2
+     - 132
+     - 6.00
+   * - td_r
+     - LP
+     - 104
+     - 65
+     - 10
+     - 179
+     - -
+   * - fol_g
+     - LP
+     - 248
+     - 6
+     - 12
+     - 266
+     - 6.65
+
+.. list-table:: Noise at ss_hot and 4 GHz, high gain (``make budget``)
+   :header-rows: 1
+
+   * - Source
+     - Share of the output noise (%)
+     - Part of the noise factor
+   * - M1
+     - 53.9
+     - 1.356
+   * - CG load: L_D1, L_G and routes
+     - 22.7
+     - 0.572
+   * - M2 and M3
+     - 12.0
+     - 0.303
+   * - L_S and its routes
+     - 4.5
+     - 0.114
+   * - follower M4, M5
+     - 3.7
+     - 0.094
+   * - resistors and the package
+     - 2.2
+     - 0.056
+   * - T-coil and its routes
+     - 0.9
+     - 0.023
+   * - bias and other devices
+     - 0.0
+     - 0.001
+
+The noise factor at 4 GHz is 3.52 (NF 5.46 dB), and the band's worst is 6.95 dB at 3.1 GHz, where the input stage's load is lowest. M1 gives most of the noise, as a common-gate input must. The coils of the input stage's load give the next share through their series and substrate loss, and M2 and M3 the third, because the coils' capacitance on cg_d and cs_in holds the gain into M2's gate near 14 dB.
+
+The currents are those of the mirror bank as built: M1 2.1 mA, the cascode 3.3 mA and the follower with the bias 8.1 mA at tt in high gain (Currents in the README). M1 sits at the 2.0 mA that the specification's budget gives it. The cascode and the follower carry 0.8 and about 4 mA more than that budget, and this current is what pays for the gain: with the cascode at 2.5 mA and the follower at 4 to 5 mA, S21 in low power at ss_hot would fall by an estimated 2 to 3 dB (the cascode's gm and the follower's gain scaled by their currents, not a simulation), from 6.44 dB to below the limit of 6 dB. The noise figure at ss_hot misses its limit at these currents already, and what would pay for it is named in the design failures (Noise figure at ss_hot).
+
+Floorplan
+---------
+
+The coils stand in one row above the core, 20 um from its metal and from each other. The T-coil sits with its tap's lead over cs_d, so that its tap route is the 20 um clearance alone, and the other coils follow to its left and right in the order of their pins (``model/coilnet.py``, placement rule). Every route is 6 um of met5, and the benches carry its length's inductance, resistance and capacitance (``spice/wires.spice``). The macro, the core and the coils with 20 um of clearance around them, is 885 by 582 um (0.515 mm2). The core is 374.5 by 286.9 um.
+
+.. image:: floorplan.png
+   :alt: The macro's floorplan, the core with the five coils above it and their routes
 
 Modes
 -----

@@ -1,7 +1,7 @@
 Design failures and checks
 ==========================
 
-Each entry gives a failure met while the design was made, its cause and its fix. The sections Circuit and Benches cover the first cut, whose figures are from the schematic (transistors with estimated wire loads and lumped coils) and come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23 unless marked otherwise. The sections Flat response and Drawn core cover the second step, in which the response was made flat and the core was drawn, and say for each figure whether it comes from the schematic or the extracted core. The section Package grounds covers the third, in which every ground pin got its bond wires and the core was redrawn around three grounds. Lab runs there that name the split extraction used Magic's extraction of the core as first drawn (one ground), with its ground divided by net among the three grounds. Figures marked as lab runs come from copies of the committed netlists and benches run by hand outside CI, and are not reproduced by a make target.
+Each entry gives a failure met while the design was made, its cause and its fix. The sections Circuit and Benches cover the first cut, whose figures are from the schematic (transistors with estimated wire loads and lumped coils) and come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23 unless marked otherwise. The sections Flat response and Drawn core cover the second step, in which the response was made flat and the core was drawn, and say for each figure whether it comes from the schematic or the extracted core. The section Package grounds covers the third, in which every ground pin got its bond wires and the core was redrawn around three grounds. The section Coils as SKY130 builds them covers the fourth, in which every coil became its spiral's pi model and the network was redesigned around it. Its lab runs marked as network runs solve the core's measured pin admittances and noise (the model bench's block simulations of the extracted core, with C_D1 taken out) together with the coils' pi models and the routes in Python, outside CI; they read S21 about 0.5 dB below the sparam bench in the band. Lab runs there that name the split extraction used Magic's extraction of the core as first drawn (one ground), with its ground divided by net among the three grounds. Figures marked as lab runs come from copies of the committed netlists and benches run by hand outside CI, and are not reproduced by a make target.
 
 Circuit
 -------
@@ -141,3 +141,48 @@ Stale GDS in a block check
 
 Resistor implant lost
    Setting Magic's full DRC style in a block script before it wrote the GDS left the resistors without their implant layer, and LVS read them as generic poly resistors. The scripts keep the default style when they write.
+
+Coils as SKY130 builds them
+---------------------------
+
+The signed-off network with honest coils
+   With each coil of the signed-off values drawn as a met5 spiral (L_S 6 turns, L_D1 5, L_G 7, the T-coil 4 with its tap after 2) and modelled from its geometry, S21 at tt fell to 4.59 dB in high gain and -1.85 dB in low power, and NF rose to 8.71 dB (network run). At ss_hot the figures were 1.22 dB, -5.35 dB and 11.35 dB. The 11 nH L_G carried 286 fF and resonated at 5.9 GHz, so the series branch into M2's gate no longer stepped its voltage up. The network was redesigned from the coils' geometry, by a search over turns, width, spacing and outer size of the four signal coils against every row at the four corners in both modes (network runs).
+
+Drain capacitor C_D1
+   With the coils' own capacitance at cg_d (L_D1's and L_G's terminals and routes, 120 to 180 fF), the 0.14 pF MIM C_D1 only lowered the load's impedance. Searches with C_D1 in place and with it taken out gave S21 in low power at ss_hot of 5.00 and 6.08 dB, with every other row alike (network runs). C_D1 is gone from the schematic, and its slot in the input stage's drawing is left empty, so that the row and the risers keep their places.
+
+Resonance of L_G above the band
+   The first networks from the search had L_G near 0.7 nH, and the sparam bench gave K = 0.12 at ff_cold near 14.8 GHz with S11 at -1.3 dB there. L_G with its routes (about 0.15 nH) resonated with cs_in's capacitance in the top of the sweep, where the cascode's input shows a negative resistance. With L_G at 0.46, 0.68, 1.36, 2.05 and 3.22 nH, K at ff_cold was 1.12, 0.12, -0.99, -0.82 and 2.72, and S21 in low power at ss_hot 6.66, 6.44, 5.61, 4.86 and 4.41 dB (``signoff sim ... sparam``). L_G is 0.46 nH, whose resonance lies above 15 GHz, and K is above 1.16 at every corner.
+
+Noise figure at ss_hot
+   With the coils as they are built, NF at ss_hot is 6.95 dB against the limit of 5.0, and 5.22 dB at tt. The noise bench at 4 GHz gives M1 54 % of the output noise, L_D1's series and substrate loss 17 %, M2 11 % and L_S 4 %. The coils' capacitance takes the step-up into M2's gate from 17 to 21 dB down to 14 dB, so M2 and the load count more. Three attempts were recorded (network runs, ss_hot):
+
+   1. A search of the four coils' geometry with C_D1 in place and NF weighted first: 6.63 dB, with S21 in low power 3.50 dB.
+   2. The same with C_D1 taken out: 6.35 dB, with S21 in low power 3.75 dB.
+   3. The same with the floorplan's routes and NF weighted equally with the gain rows: 6.08 dB, with S21 in low power 5.29 dB and the out-of-band peak 7.1 dB above the band at ss_cold.
+
+   No network held S21 in low power at 6 dB and NF at 5 dB together. The design keeps the gain rows, which come first, and the row stays pending. With the substrate under the coils taken as a grounded shield (no substrate loss), the third attempt read 6.03 dB, so a patterned ground shield would pay about 0.3 dB. The rest needs more gain before M2 at ss_hot, which is current in M1 and M2 or a smaller capacitance at cs_in.
+
+Compression at the cold corners
+   IP1dB at 4 GHz is -25.73 dBm at ff_cold and -25.36 dBm at ss_cold against the limit of -25 (``signoff sim ... p1db``). The cold corners' S21 at 4 GHz is 4 to 5 dB above ss_hot's, which S21 in low power at ss_hot needs. Three attempts were recorded:
+
+   1. The first network that met every S-parameter row (T-coil k 0.30): -26.09 dBm at ff_cold and -25.58 dBm at ss_cold (``signoff sim ... p1db``).
+   2. The T-coil's spacing cut to 1.8 um for k 0.33: -25.73 and -25.36 dBm.
+   3. A search of the four coils with the 4 GHz gain at ss_cold and ff_cold held 1.2 dB lower and the low-power row kept: no network met both, the best giving S21 in low power 5.77 dB at ss_hot with the gains 0.5 dB lower (network runs). A flatter network with L_G and L_D1 as tanks (8.0 and 10.9 nH) cut the 4 GHz gain at ff_cold and ss_cold by 3.3 and 4.0 dB (network run), but gave S21 in low power 5.88 dB at ss_hot and S21 at 2.4 GHz 0.69 dB above the band (``signoff sim ... sparam``).
+
+   The row stays pending. A bias whose gm holds over temperature narrows the spread between the corners and is what pays here.
+
+Output stages' bandwidth
+   The project's row output_bandwidth reads 4.15 GHz at ss_hot against 4.8 GHz. With the coils' capacitance at cs_d and fol_g, the search found its flattest S21 with the output stages falling from about 4.2 GHz and the input stage's load rising toward 4.8 GHz to meet them. Three attempts were recorded: the first S-parameter design, 4.40 GHz (network run); a search with the row as a target, 4.70 GHz with S21 in low power 5.98 dB at ss_hot (network run); the tanks of the flatter network above, 5.15 GHz (network run) with the low-power and 2.4 GHz rows missed (``signoff sim ... sparam``). The row stays pending.
+
+Gain peak at the cold corners
+   The project's row model_s21_peak reads 6.14 dB at ss_cold against 6.0 (``signoff run``): the model's highest S21 from 1 to 8 GHz lies in the band at 3.8 GHz, so the figure is the in-band spread at the cold corners, which follows from the gain that the low-power row at ss_hot needs. Three attempts were recorded: the design, 5.42 dB at ss_cold in the network run that reads 0.7 dB below the model there; the T-coil at 2.2 um spacing (k 0.30, 0.28 with its tap route, below the specification's range), 5.12 dB (network run); the flatter network with L_G and L_D1 as tanks, 1.7 dB (network run), which missed the low-power and 2.4 GHz rows. The row stays pending.
+
+Small windings' inductance
+   The current-sheet expression and the segments' partial inductances agree within 2.5 to 3.3 % for L_S, L_D1, L_FD and the T-coil's whole and outer half, and the mutual inductance within 0.6 %. They part by 6.5 % on L_G (two turns, 0.46 nH) and by 7.2 % on the T-coil's inner half L_B (one turn, 0.15 nH), where the expression's fit to few turns is weakest. Both stay listed misses of the coil tests and in ``signoff/pending``. The benches use the current-sheet value, which is the higher of the two.
+
+Model with the coils' ground returns
+   With the coils' substrate and route capacitance returning to the stage grounds, the model's S21 at 4 GHz fell 1.30 dB below the circuit's at tt, because the model held the grounds ideal while the circuit reaches them through the bond wires. The model bench now measures vss_in, vss and vss_out as pins of the core, stamps the package's bonds from ``benches/package.spice``, and returns each coil's shunts to its stage's ground. The cascade of three stages still dropped the core's entries between stages (through vdd and the bonds), 0.3 to 0.9 dB from 1 to 8 GHz, so the model's small-signal figures come from the whole network in one piece, and the stages keep the gains and curves of the compression model.
+
+Flatness
+   Half the in-band spread of S21 at tt is 2.55 dB in high gain, against the stretch goal of 1 dB. The searches reached 0.9 to 1.2 dB at tt only with L_G and L_D1 as tanks of 8 and 11 nH, whose networks missed S21 in low power at ss_hot. A flat response with the gain rows held needs the gain spread between the corners to narrow first, so the stretch goal waits for a bias whose gm holds over the range.

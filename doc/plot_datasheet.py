@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from measure import compression, noise, sparams
 from measure.ngspice_data import DataError, band_mask, read_table
 from model.amplifier import Amplifier
-from model.records import corner_kelvin, flatness
+from model.records import corner_celsius, flatness
 
 RUN = "build/signoff/klarwideband/spec"
 LIMITS = ROOT / "signoff/klarwideband.limits.toml"
@@ -82,7 +82,7 @@ def read_compression(path):
 
 
 def read_model(folder):
-    amplifier = Amplifier.from_folder(folder, corner_kelvin(folder))
+    amplifier = Amplifier.from_folder(folder, corner_celsius(folder))
     record, model_db, circuit_db = flatness(amplifier, sparams.network(folder / "sparams.dat"))
     return amplifier.frequency, model_db, circuit_db, record["largest_gap_db"]
 

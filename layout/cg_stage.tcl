@@ -14,7 +14,6 @@ set devices {
     XCG    cap_mim_m3_1        {w 30 l 30}       3  {g1 vss_in}
     XCS    cap_mim_m3_1        {w 30 l 30}       4  {cg_supply vss_in}
     XCFCG  cap_mim_m3_1        {w 30 l 30}       1  {vbn_cg vss_in}
-    XCD1   cap_mim_m3_1        {w 8.25 l 8.25}   1  {cg_d vss_in}
 }
 
 # Capacitor grid, top row first, columns left to right
@@ -26,6 +25,11 @@ set grid_rows {
     {XCFCG XCS1  -}
 }
 set grid_orient {"" mirror ""}
+
+# Empty slot of the former drain capacitor (um)
+# The coils' own capacitance at cg_d took its place, and the slot keeps the
+# row's floorplan.
+set drain_slot 8.25
 
 # Design current (mA)
 set stage_current 3.0
@@ -46,6 +50,20 @@ set tie_w 1.0
 set tie_pitch 9.0
 
 source layout/stage_units.tcl
+
+# Take a unit's placed outline without drawing it
+proc reserve {name x y} {
+    global units
+    set info [dict get $units $name]
+    lassign [dict get $info bbox] box_x1 box_y1
+    set dx [grid [expr {$x - $box_x1}]]
+    set dy [grid [expr {$y - $box_y1}]]
+    set placed [dict create origin [list $dx $dy]]
+    foreach key {bbox mim plate} {
+        dict set placed $key [shifted [dict get $info $key] $dx $dy]
+    }
+    return $placed
+}
 
 # Local procedures
 
@@ -101,7 +119,7 @@ res_unit ${block}_rf sky130_fd_pr__res_high_po_0p69 [size XRFCG l]
 res_unit ${block}_rscg sky130_fd_pr__res_high_po_2p85 [size XRSCG l]
 res_unit ${block}_rs sky130_fd_pr__res_high_po_5p73 [size XRS l]
 mim_unit ${block}_cap [size XCG w] [size XCG l]
-mim_unit ${block}_cd [size XCD1 w] [size XCD1 l]
+mim_unit ${block}_cd $drain_slot $drain_slot
 puts "Units generated"
 
 load $block -silent
@@ -139,10 +157,10 @@ set m1_ring_l [expr {$replica_ring_l + [ring_w ${block}_mr] + 2.6}]
 set m1_cx [place_mos ${block}_m1 $m1_ring_l $row_y]
 set m1_ring_r [expr {$m1_ring_l + [ring_w ${block}_m1]}]
 
-# Place the drain riser and the drain capacitor right of the row
+# Place the drain riser right of the row, and reserve the slot beside it
 set drain_x1 [expr {$m1_ring_r + 2.2}]
 set drain_x2 [expr {$drain_x1 + $drain_riser_w}]
-set cd_placed [place ${block}_cd [expr {$drain_x2 - 0.6}] $cd_y1]
+set cd_placed [reserve ${block}_cd [expr {$drain_x2 - 0.6}] $cd_y1]
 set supply_x1 [expr {[lindex [dict get $cd_placed bbox] 2] + 1.4}]
 set supply_x2 [expr {$supply_x1 + $supply_riser_w}]
 
@@ -188,8 +206,6 @@ rect m3 [expr {$x0 - 0.2}] $drain_bar_y1 $drain_bar_x2 $drain_bar_y2
 set drain_via [list [expr {$drain_x1 + 0.1}] [expr {$drain_bar_y1 + 0.1}] [expr {$drain_bar_x2 - 0.1}] [expr {$drain_bar_y2 - 0.1}]]
 via via3 {*}$drain_via
 rect m4 $drain_x1 $drain_bar_y1 $drain_x2 $block_h
-set cd_plate [dict get $cd_placed plate]
-rect m4 [expr {$drain_x2 - 0.5}] [expr {[lindex $cd_plate 1] + 1.0}] [expr {[lindex $cd_plate 0] + 1.0}] [expr {[lindex $cd_plate 3] - 1.0}]
 
 # Bring the gate joins down to a g1 bus over the bypass capacitors
 # The stack pads keep 1.34 um off the capacitors below (capm.11).
@@ -343,10 +359,6 @@ rect m3 $cap_x0 $cap_y0 $slot_x1 $grid_y2
 rect m3 $slot_x1 $slot_y2 $grid_x2 $grid_y2
 rect m3 $slot_x2 $cap_y0 $grid_x2 $slot_y2
 rect m3 $slot_x1 $cap_y0 $slot_x2 $slot_y1
-
-# Join the drain capacitor's plate to the sheet, 1.2 um wider than it (capm.2b)
-set cd_bbox [dict get $cd_placed bbox]
-rect m3 [expr {[lindex $cd_bbox 0] - 1.3}] [expr {$grid_y2 - 0.1}] [expr {[lindex $cd_bbox 2] + 1.3}] [expr {[lindex $cd_bbox 1] + 0.1}]
 
 # Lift the sheet into the vss_in rail
 set rail_via3 [list 0.3 0.3 [expr {$rail_w - 0.3}] [expr {$block_h - 0.3}]]

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from model import blocks
+from model import blocks, spiral
 from model.blocks import BlockError
-from model.lumped import BOLTZMANN, GROUNDS, Nodes, coil, read_coils, read_shunt_capacitors, tcoil
+from model.lumped import BOLTZMANN, Nodes, read_coils, read_package, read_shunt_capacitors, route_admittance, with_ground
 
 T0 = 290.0
 Z0 = 50.0
@@ -15,13 +15,16 @@ BAND = (3.1e9, 4.8e9)
 CENTRE = 4e9
 COMPRESSION_FIT_DB = 3.0
 
-# Stages, their core pins and the pins whose own admittance and noise they hold
+# Stages, their core pins with their own ground, and their ports
 STAGES = [
-    ("common-gate stage and load", ["rfin", "cg_d", "cg_supply"], ["rfin", "cs_in"]),
-    ("cascode and T-coil", ["cs_in", "cs_d", "td_r", "fol_g"], ["cs_in", "fol_g"]),
-    ("follower", ["fol_g", "rfout"], ["fol_g", "rfout"]),
+    ("common-gate stage and load", ["rfin", "cg_d", "cg_supply", "vss_in"], ["rfin", "cs_in"]),
+    ("cascode and T-coil", ["cs_in", "cs_d", "td_r", "fol_g", "vss"], ["cs_in", "fol_g"]),
+    ("follower", ["fol_g", "rfout", "vss_out"], ["fol_g", "rfout"]),
 ]
-OWNER = {"rfin": 0, "cg_d": 0, "cg_supply": 0, "cs_in": 1, "cs_d": 1, "td_r": 1, "fol_g": 2, "rfout": 2}
+
+# The stage that holds each pin's own admittance and noise
+OWNER = {"rfin": 0, "cg_d": 0, "cg_supply": 0, "vss_in": 0, "cs_in": 1, "cs_d": 1, "td_r": 1, "vss": 1,
+         "fol_g": 2, "rfout": 2, "vss_out": 2}
 TONE_STAGES = [("rfin", "cs_in"), ("cs_in", "fol_g"), ("fol_g", "rfout")]
 
 
@@ -31,7 +34,9 @@ def stage_blocks(core_admittance, core_noise):
     A pin that two stages touch (fol_g) keeps its own admittance and noise in
     the stage that owns it. The other stage gets only the branches from that
     pin to its own pins, read from the pin's row, and the owner gives them up.
-    Entries between pins of different stages are left out.
+    Entries between pins of different stages are left out, among them the
+    coupling of the stages through vdd and their ground pins, which the nodal
+    solution of Amplifier.nodal keeps.
     """
     shares = []
     for _, pins, _ in STAGES:
@@ -50,6 +55,27 @@ def stage_blocks(core_admittance, core_noise):
             noise[:, position, :] = 0
             noise[:, :, position] = 0
     return shares
+
+
+def coil_stage(pins):
+    """The stage that holds every pin of a coil, its ground among them, and owns the first of them."""
+    if unknown := [pin for pin in pins if pin not in OWNER]:
+        raise BlockError(f"a coil on {', '.join(pins)} reaches {', '.join(unknown)}, no pin of the model")
+    number = min(OWNER[pin] for pin in pins)
+    _, stage_pins, ports = STAGES[number]
+    if outside := [pin for pin in pins if pin not in stage_pins and pin not in ports]:
+        raise BlockError(f"a coil on {', '.join(pins)} reaches {', '.join(outside)} beyond the {STAGES[number][0]}")
+    return number
+
+
+def shunt_stage(node, ground):
+    """The stage that owns a fixed capacitor's node, which must also hold its ground."""
+    if node not in OWNER:
+        raise BlockError(f"a capacitor on {node}, no pin of the model")
+    number = OWNER[node]
+    if ground is not None and ground not in STAGES[number][1]:
+        raise BlockError(f"a capacitor from {node} returns to {ground}, beyond the {STAGES[number][0]}")
+    return number
 
 
 def chain_noise(network, admittance_noise):
@@ -106,50 +132,86 @@ def fit_curve(amplitude, gain):
 
 
 class Amplifier:
-    """Three stages from the core's pin data, the coils as lumped elements, and each stage's compression."""
+    """Three stages from the core's pin data, the coils and their routes, the bonds, and each stage's compression."""
 
-    def __init__(self, frequency, core_admittance, core_noise, coils, shunts, kelvin, tone=None):
+    def __init__(self, frequency, core_admittance, core_noise, coils, shunts, bonds, celsius, tone=None):
         self.frequency = np.asarray(frequency)
-        self.kelvin = kelvin
+        self.celsius = celsius
+        self.kelvin = celsius + 273.15
+        self.core = (core_admittance, core_noise)
         self.coils = coils
-        shares = stage_blocks(core_admittance, core_noise)
+        self.shunts = shunts
+        self.bonds = bonds
+
+        # Sort the passive parts into the stages that hold their nodes
+        placed = [{"coils": [], "shunts": {}, "bonds": []} for _ in STAGES]
+        for coil in coils.values():
+            placed[coil_stage(coil.pins + [coil.ground])]["coils"].append(coil)
+        for (node, ground), farads in shunts.items():
+            placed[shunt_stage(node, ground)]["shunts"][node, ground] = farads
+        for ground, bond in bonds.items():
+            placed[OWNER[ground]]["bonds"].append(bond)
+
         self.stages = []
-        for number, ((name, pins, ports), (admittance, noise)) in enumerate(zip(STAGES, shares)):
-            nodes = Nodes(self.frequency, sorted(set(pins) | set(ports), key=lambda pin: blocks.PINS.index(pin)))
+        shares = stage_blocks(core_admittance, core_noise)
+        for (name, pins, ports), (admittance, noise), parts in zip(STAGES, shares, placed):
+            names = sorted(set(pins) | set(ports), key=lambda pin: blocks.PINS.index(pin))
+            nodes = Nodes(self.frequency, names + [node for coil in parts["coils"] for node in coil.nodes])
             nodes.add(pins, admittance, noise)
-            for node, farads in shunts.items():
-                if node in nodes.names and OWNER.get(node) == number:
-                    nodes.add_capacitor(node, farads)
-            self._add_coils(nodes, number)
+            self._stamp(nodes, **parts)
             self.stages.append(two_port(self.frequency, *nodes.reduce(ports)))
             self.stages[-1].name = name
-        self.whole = self.stages[0] ** self.stages[1] ** self.stages[2]
+        self.cascade = self.stages[0] ** self.stages[1] ** self.stages[2]
+
+        # Take the small-signal figures from the whole network in one piece
+        # The cascade drops the core's entries between stages, which run through
+        # vdd and the ground bonds and moved S21 by up to 0.9 dB from 1 to 8 GHz
+        # once the coils' substrate and routes returned to the stage grounds.
+        # The stages still carry the gains and curves of the compression model.
+        self.whole = self.nodal()
         self.curves = None
         if tone is not None:
             self.fit_compression(*tone)
 
-    def _add_coils(self, nodes, number):
-        """Place each coil in the stage that holds all its ends and owns the first of them."""
-        (a_start, a_end, half_a), (b_start, b_end, half_b), coupling = self.coils["tcoil"]
-        if a_end != b_start:
-            raise BlockError("the T-coil's halves do not share a tap")
-        elements = [([first, second], coil(self.frequency, inductance).y)
-                    for name, (first, second, inductance) in self.coils.items() if name != "tcoil"]
-        elements.append(([a_start, a_end, b_end], tcoil(self.frequency, half_a, half_b, coupling)))
-        for ends, admittance in elements:
-            ends = [None if end in GROUNDS else end for end in ends]
-            if all(end is None or end in nodes.names for end in ends) and number == min(OWNER[end] for end in ends if end):
-                nodes.add_passive(ends, admittance, self.kelvin)
+    def _stamp(self, nodes, coils, shunts, bonds):
+        """Stamp coils with their routes, fixed capacitors and ground bonds on a network that holds their nodes.
+
+        Each coil's substrate shunts and each route's capacitance return to the
+        coil's ground pin, and each ground pin reaches the board through its bond.
+        """
+        for coil in coils:
+            admittance = with_ground(spiral.admittance(coil.model, self.frequency, self.celsius))
+            nodes.add_passive(coil.nodes + [coil.ground], admittance, self.kelvin)
+            for route, end in zip(coil.routes, coil.nodes):
+                admittance = route_admittance(route, self.frequency, self.celsius)
+                nodes.add_passive([route.start, end, route.ground], admittance, self.kelvin)
+        for (node, ground), farads in shunts.items():
+            nodes.add_capacitor(node, farads, ground)
+        for bond in bonds:
+            nodes.add([bond.pin], *bond.network(self.frequency, self.kelvin))
+
+    def nodal(self):
+        """The same core, coils, routes, capacitors and bonds as one network, core entries between stages kept.
+
+        The core's noise between stages is not measured and stays uncorrelated here too.
+        """
+        nodes = Nodes(self.frequency, list(blocks.PINS) + [node for coil in self.coils.values() for node in coil.nodes])
+        nodes.add(list(blocks.PINS), *self.core)
+        self._stamp(nodes, list(self.coils.values()), self.shunts, list(self.bonds.values()))
+        return two_port(self.frequency, *nodes.reduce(["rfin", "rfout"]))
 
     @classmethod
-    def from_folder(cls, folder, kelvin, root=blocks.ROOT):
+    def from_folder(cls, folder, celsius, root=blocks.ROOT):
         frequency, admittance = blocks.read_admittances(folder)
         noise = blocks.read_noise(folder, frequency)
-        coils = read_coils(Path(root) / "spice" / "coils.spice")
-        shunts = read_shunt_capacitors(Path(root) / "spice" / "wires.spice")
-        for node, farads in read_shunt_capacitors(Path(root) / "benches" / "environment.spice").items():
-            shunts[node] = shunts.get(node, 0.0) + farads
-        return cls(frequency, admittance, noise, coils, shunts, kelvin, blocks.read_tone(folder))
+        coils, rfout_route = read_coils(Path(root) / "layout" / "coils.tcl", Path(root) / "spice")
+        bonds = read_package(Path(root) / "benches" / "package.spice")
+
+        # Keep the pads and the rfout route as shunts; every other route comes with its coil
+        shunts = read_shunt_capacitors(Path(root) / "benches" / "environment.spice")
+        key = (rfout_route.start, rfout_route.ground)
+        shunts[key] = shunts.get(key, 0.0) + rfout_route.capacitance()
+        return cls(frequency, admittance, noise, coils, shunts, bonds, celsius, blocks.read_tone(folder))
 
     # small-signal figures
     def s21_db(self):

@@ -19,8 +19,9 @@ def environment(name):
     return value
 
 
-def report(amplifier, circuit):
-    """Print the stage table and the figures, the model's marked as such."""
+def report(amplifier, circuit, supply_ma):
+    """Print the operating point, the stage table, the split's cost and the figures, the model's marked as such."""
+    print(f"model: supply current at the core deck's operating point {supply_ma:.3f} mA")
     impedance, gains = amplifier.stage_gains()
     print(f"model: input impedance at 4 GHz {impedance.real:.1f} {impedance.imag:+.1f}j ohm")
     print("model: stage, voltage gain at 4 GHz from the pin data, from the tone's lowest step, curve fit error, curve reach")
@@ -30,6 +31,9 @@ def report(amplifier, circuit):
 
     model_s21 = amplifier.at(amplifier.s21_db())
     circuit_s21 = sparams.gain_at(circuit, CENTRE)
+    nodal_s21 = amplifier.at(sparams.decibels(amplifier.nodal().s[:, 1, 0]))
+    print(f"model: S21 at 4 GHz from one nodal solution of the same parts {nodal_s21:.3f} dB, "
+          f"so the stage split moves it {model_s21 - nodal_s21:+.3f} dB")
     in_band = amplifier.in_band(amplifier.s21_db())
     noise = amplifier.nf_db()
     print("model: figures named model_ are from the behavioural model, circuit_ from the whole circuit's sp run")
@@ -54,12 +58,12 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+        celsius = float(environment("SIGNOFF_TEMP"))
         hg = int(float(os.environ.get("SIGNOFF_HG", "1")))
         blocks.simulate(folder, header, netlist, hg)
-        amplifier = Amplifier.from_folder(folder, kelvin)
+        amplifier = Amplifier.from_folder(folder, celsius)
         circuit = sparams.network(folder / "sparams.dat")
-        report(amplifier, circuit)
+        report(amplifier, circuit, blocks.read_operating_point(folder))
     except (DataError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Block simulations of the model and their results."""
 
+import itertools
 import os
 import re
 import subprocess
@@ -10,8 +11,11 @@ import numpy as np
 from measure.ngspice_data import DataError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-PINS = ["rfin", "cg_d", "cg_supply", "cs_in", "cs_d", "td_r", "fol_g", "rfout"]
-CORRELATED_PAIRS = [("rfin", "cg_d"), ("cs_in", "cs_d"), ("fol_g", "rfout")]
+PINS = ["rfin", "cg_d", "cg_supply", "cs_in", "cs_d", "td_r", "fol_g", "rfout", "vss_in", "vss", "vss_out"]
+
+# Pins that share a stage's devices, each pair's noise correlation measured
+NOISE_GROUPS = [["rfin", "cg_d", "cg_supply", "vss_in"], ["cs_in", "cs_d", "td_r", "vss"], ["fol_g", "rfout", "vss_out"]]
+CORRELATED_PAIRS = [pair for group in NOISE_GROUPS for pair in itertools.combinations(group, 2)]
 QUADRATURE_FARADS = 39.79e-12
 TONE_NODES = ["rfin", "cs_in", "fol_g", "rfout"]
 TONE_WINDOW = 2e-9
@@ -65,8 +69,20 @@ def simulate(folder, header, netlist, hg=1):
         run(deck, folder)
 
 
+def read_operating_point(folder):
+    """Supply current of the core deck's operating point, in mA."""
+    path = Path(folder) / "operating_point.txt"
+    match = re.fullmatch(r"supply_ma\s+(\S+)\s*", path.read_text() if path.is_file() else "")
+    if not match:
+        raise BlockError(f"{path}: no supply current")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise BlockError(f"{path}: not a number: {match[1]!r}") from None
+
+
 def read_admittances(folder):
-    """Frequencies and the 8 by 8 short-circuit admittance matrix of the core at its pins.
+    """Frequencies and the short-circuit admittance matrix of the core at its pins, grounds included.
 
     Column j comes from the run that drives pin j with 1 V; the sources' currents
     flow out of the pins, so the matrix takes their negative.
@@ -110,7 +126,7 @@ def _noise_density(folder, name, frequency):
 def read_noise(folder, frequency):
     """Correlation matrix of the core's short-circuit noise currents (A^2/Hz, one-sided).
 
-    Each pin's own density is read directly. For each correlated pair (a, b),
+    Each pin's own density is read directly. For each pair (a, b) in a stage,
     the difference a - b gives the real part and a - b/(j w C) the imaginary
     part. Pairs in different stages are taken as uncorrelated.
     """

@@ -16,7 +16,7 @@ SWEEP_DBM = np.arange(-80.0, -19.5, 0.5)
 SPAN = (1e9, 8e9)
 
 
-def corner_kelvin(folder):
+def corner_celsius(folder):
     """Temperature of the run, from the .temp line of its header."""
     header = Path(folder) / "header.spice"
     if not header.is_file():
@@ -24,7 +24,7 @@ def corner_kelvin(folder):
     match = re.search(r"(?im)^\.temp\s+(\S+)", header.read_text())
     if not match:
         raise DataError(f"{header}: no .temp line")
-    return float(match[1]) + 273.15
+    return float(match[1])
 
 
 def intercept(amplifier, sweep=SWEEP_DBM):
@@ -74,7 +74,7 @@ def iip3_table(root):
     print("|---|---|---|---|---|")
     for folder in run_folders(root):
         print(f"model: two tones at {folder.name}", file=sys.stderr, flush=True)
-        amplifier = Amplifier.from_folder(folder, corner_kelvin(folder))
+        amplifier = Amplifier.from_folder(folder, corner_celsius(folder))
         value, low, high, spread = intercept(amplifier)
         print(f"| {folder.name} | {value:.2f} | {low:.1f} to {high:.1f} | {spread:.3f} | {amplifier.ip1db_dbm():.2f} |")
 
@@ -85,7 +85,7 @@ def flatness_table(root, curves=None):
     rows = []
     for folder in run_folders(root):
         print(f"model: wideband sweep at {folder.name}", file=sys.stderr, flush=True)
-        amplifier = Amplifier.from_folder(folder, corner_kelvin(folder))
+        amplifier = Amplifier.from_folder(folder, corner_celsius(folder))
         circuit = sparams.network(folder / "sparams.dat")
         record, model_db, circuit_db = flatness(amplifier, circuit)
         rows.append((folder.name, amplifier.frequency, model_db, circuit_db))

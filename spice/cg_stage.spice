@@ -24,6 +24,4 @@ XCS2 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS3 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCS4 cg_supply vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* low-pole capacitor of the dual-resonance load
-XCD1 cg_d vss sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25  $ 0.14 pF, places the lower pole near 2.9 GHz with L_D1
 .ends cg_stage
