@@ -116,20 +116,21 @@ crossings: deps layout
 
 # Run the model bench at every corner and read the records that only the model makes
 # Both run outside CI. A failed block simulation or a missed figure stops the
-# target, as in sim, and the tables go to build/records.
+# target, as in sim, and the tables go to build/records. A missed row does
+# not, since signoff sim ends non-zero on it and the record must still be made.
 RECORDS := build/records
 MODEL_RUNS := build/signoff/klarwideband.sim.model/spec/model
 iip3: deps layout
 	@mkdir -p $(RECORDS)
 	@echo "== model bench at every corner, high gain"
-	@signoff sim $(CONFIG) model > $(RECORDS)/iip3.sim.log 2>&1 || { cat $(RECORDS)/iip3.sim.log; exit 1; }
+	@signoff sim $(CONFIG) model > $(RECORDS)/iip3.sim.log 2>&1 || grep -q "^row .*missed" $(RECORDS)/iip3.sim.log || { cat $(RECORDS)/iip3.sim.log; exit 1; }
 	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/iip3.sim.log
 	@$(PYTHON) -m model.records iip3 $(MODEL_RUNS) | tee $(RECORDS)/iip3.md
 
 flatness: deps layout
 	@mkdir -p $(RECORDS)
 	@echo "== model bench at every corner, both modes"
-	@signoff sim $(CONFIG) model --at hg=0,1 > $(RECORDS)/flatness.sim.log 2>&1 || { cat $(RECORDS)/flatness.sim.log; exit 1; }
+	@signoff sim $(CONFIG) model --at hg=0,1 > $(RECORDS)/flatness.sim.log 2>&1 || grep -q "^row .*missed" $(RECORDS)/flatness.sim.log || { cat $(RECORDS)/flatness.sim.log; exit 1; }
 	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/flatness.sim.log
 	@$(PYTHON) -m model.records flatness $(MODEL_RUNS) $(RECORDS)/flatness_curves.txt | tee $(RECORDS)/flatness.md
 
@@ -147,7 +148,7 @@ touchstone: deps layout
 	@mkdir -p $(TOUCHSTONE_DIR)
 	@rm -f $(TOUCHSTONE_DIR)/*.s2p
 	@echo "== sparam at every corner, both modes"
-	@signoff sim $(CONFIG) sparam > $(TOUCHSTONE_DIR)/sim.log 2>&1 || { cat $(TOUCHSTONE_DIR)/sim.log; exit 1; }
+	@signoff sim $(CONFIG) sparam > $(TOUCHSTONE_DIR)/sim.log 2>&1 || grep -q "^row .*missed" $(TOUCHSTONE_DIR)/sim.log || { cat $(TOUCHSTONE_DIR)/sim.log; exit 1; }
 	@! grep -h "not measured\|^ERROR\|error:" $(TOUCHSTONE_DIR)/sim.log
 	@$(PYTHON) -m measure.touchstone build/signoff/klarwideband.sim.sparam/spec/sparam $(TOUCHSTONE_DIR)
 
@@ -157,9 +158,9 @@ touchstone: deps layout
 budget: deps layout
 	@mkdir -p $(RECORDS)
 	@for bench in noise stages; do \
-		signoff sim $(CONFIG) $$bench --corner ss_hot > $(RECORDS)/budget.$$bench.log 2>&1 || { cat $(RECORDS)/budget.$$bench.log; exit 1; }; \
+		signoff sim $(CONFIG) $$bench --corner ss_hot > $(RECORDS)/budget.$$bench.log 2>&1 || grep -q "^row .*missed" $(RECORDS)/budget.$$bench.log || { cat $(RECORDS)/budget.$$bench.log; exit 1; }; \
 	done
-	@signoff sim $(CONFIG) model --corner ss_hot --at hg=0,1 > $(RECORDS)/budget.model.log 2>&1 || { cat $(RECORDS)/budget.model.log; exit 1; }
+	@signoff sim $(CONFIG) model --corner ss_hot --at hg=0,1 > $(RECORDS)/budget.model.log 2>&1 || grep -q "^row .*missed" $(RECORDS)/budget.model.log || { cat $(RECORDS)/budget.model.log; exit 1; }
 	@! grep -h "not measured\|^ERROR\|error:" $(RECORDS)/budget.*.log
 	@$(PYTHON) -m model.budget ss_hot | tee $(RECORDS)/budget.txt
 

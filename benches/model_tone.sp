@@ -11,7 +11,7 @@ cblock source rfin 1n
 rload rfout 0 50
 
 .control
-set steps = ( -40 -36 -32 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 )
+set steps = ( -48 -44 -40 -36 -32 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6 )
 echo "* input dBm, then the 4 GHz phasor (real, imaginary) at rfin cs_in fol_g rfout" > tone_steps.txt
 
 * one short transient per step from the operating point

@@ -3,7 +3,7 @@ klarwideband datasheet
 
 klarwideband is a low-noise amplifier macro for the 3.1 to 4.8 GHz band of an ultra-wideband receiver, on SKY130. You feed it from a 50 ohm antenna or filter and it drives a 50 ohm load with at least 10 dB of gain across the band. A common-gate input stage with a dual-resonance load gives the input match, a cascode stage with an asymmetric T-coil load gives the gain, and a source follower drives the output. A self-biased beta multiplier sets every bias current, and the pin ``hg`` switches the bias between a high-gain and a low-power mode.
 
-The drawn core ``lna_core`` holds the three signal-path stages, the mirror bank and the decoupling. You add the beta multiplier ``bias_ref`` (not drawn yet) and six coils outside the core, which the core reaches through its pins on top metal. The input stage, the middle (cascode, bank, decoupling and reference) and the follower each have a ground pin of their own, which you join only on the board.
+The drawn core ``lna_core`` holds the three signal-path stages, the mirror bank and the decoupling. You add the beta multiplier ``bias_ref`` (not drawn yet) and five coils outside the core (the T-coil is one tapped spiral), which the core reaches through its pins on top metal. The input stage, the middle (cascode, bank, decoupling and reference) and the follower each have a ground pin of their own, which you join only on the board.
 
 Pins
 ----
@@ -234,6 +234,32 @@ L is given twice: by the current-sheet expression, which the benches use, and by
 
 The T-coil is one tapped spiral: L_A is its outer six turns from td_r to the tap and L_B its inner turn from the tap to fol_g, wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. Its coupling is 0.331 from the geometry, and 0.310 with the 20 um route from the tap to cs_d, whose own inductance adds to both halves. If you swap the T-coil's ends, the gain falls by about 10 dB (faults check of the sign-off run, with the planted fault ``tests/faults/tcoil_ends_swapped.patch``).
 
+As a check of kind, ``make kit-spirals`` sets the expression and the coil model against the kit's three measured spiral models, taking square met5 spirals of the kit's turns, inner diameters (from the kit's LVS deck) and trace widths and spacings (from the kit's drawn test coils), run on 2026-12-23. The kit's spirals are metal3 octagons, so the square expression reads 18 to 23 % above the kit's L at 1 GHz, and the octagon expression 2 to 7 %. The model's self-resonance lands within 1 % of the kit's for the two five-turn spirals and 26 % above it for the three-turn one. It gates nothing.
+
+.. list-table:: The kit's spirals against the expression and the model (``make kit-spirals``)
+   :header-rows: 1
+
+   * - Kit model
+     - Turns, inner (um)
+     - Width / spacing, outer (um)
+     - L square / octagon / kit at 1 GHz (nH)
+     - Self-resonance, model / kit (GHz)
+   * - ind_03_90
+     - 3, 90
+     - 7.5 / 2.51, 145.04
+     - 1.881 / 1.629 / 1.526
+     - 20.78 / 16.47
+   * - ind_05_125
+     - 5, 125
+     - 10 / 5, 265.00
+     - 7.132 / 6.154 / 5.923
+     - 6.52 / 6.51
+   * - ind_05_220
+     - 5, 220
+     - 12.5 / 2.51, 365.08
+     - 12.691 / 10.988 / 10.776
+     - 3.49 / 3.53
+
 ``signoff run signoff/coils.toml`` checks every drawn spiral: DRC and LVS (each spiral is cut into its pieces by short met5 resistors, ``spice/spirals.spice``), and Magic's capacitance-only extraction against the model. The model's capacitance to the substrate lies 2 to 11 % above the extraction, and its capacitance between the T-coil's windings 3 % below it. Across the terminals the model lies within 10 % of the extraction for every coil but L_G, whose 2.6 fF is 20 % below the 3.3 fF extracted, a listed miss of the rows, which hold within 15 % (``signoff run signoff/coils.toml``, 2026-12-23).
 
 Budget
@@ -428,7 +454,7 @@ The results below hold for a supply of 1.62 to 1.98 V and a temperature of -40 t
 Results
 -------
 
-Every figure in this section comes from ``make signoff`` on 2026-12-23 (``signoff run signoff/klarwideband.toml``, verdict SIGNOFF PASS), unless it names another run. The column Source says where each figure comes from. Extracted means the drawn core from its merged extraction, with the schematic of ``bias_ref``, the lumped coils, estimated loads for the routes outside the core and the package of every testbench. Model means the behavioural model in ``model/``, fitted at the same corner in the same run.
+Every figure in this section comes from the clean-clone run of ``.ci/run`` on 2026-12-23 (``signoff run signoff/klarwideband.toml``, verdict SIGNOFF OPEN), unless it names another run. The column Source says where each figure comes from. Extracted means the drawn core from its merged extraction, with the schematic of ``bias_ref``, the coils as the pi models of their spirals, the routes from the floorplan and the package of every testbench. Model means the behavioural model in ``model/``, fitted at the same corner in the same run.
 
 .. list-table:: Results over the corners
    :header-rows: 1
@@ -443,112 +469,126 @@ Every figure in this section comes from ``make signoff`` on 2026-12-23 (``signof
    * - S21 min, 3.1 to 4.8 GHz, high gain (dB)
      - at least 10
      - extracted
-     - 20.66
-     - 17.30
-     - 19.57
-     - 23.73
+     - 17.19
+     - 12.81
+     - 16.52
+     - 21.48
    * - S21 min, low power (dB)
      - at least 6
      - extracted
-     - 13.58
-     - 10.26
      - 10.86
-     - 17.34
+     - 6.44
+     - 8.54
+     - 15.95
    * - S11 max, high gain (dB)
      - at most -7
      - extracted
-     - -11.14
-     - -12.22
-     - -11.58
-     - -8.86
+     - -11.25
+     - -13.85
+     - -11.72
+     - -8.41
    * - S11 max, low power (dB)
      - at most -7
      - extracted
+     - -14.23
      - -15.10
-     - -16.41
-     - -15.80
-     - -11.50
+     - -14.79
+     - -10.47
    * - Noise figure max, high gain (dB)
-     - at most 5.0
+     - at most 5.0 (pending)
      - extracted
-     - 3.44
-     - 4.65
-     - 3.00
-     - 2.39
+     - 5.22
+     - 6.95
+     - 4.33
+     - 3.46
    * - Input 1 dB compression at 4 GHz, high gain (dBm)
-     - at least -25
+     - at least -25 (pending)
      - extracted
-     - -21.22
-     - -20.76
-     - -23.56
-     - -23.20
-   * - Rollett K min, 0.1 to 15 GHz, both modes
+     - -22.17
+     - -20.67
+     - -25.36
+     - -25.73
+   * - Rollett K min, 0.1 to 15 GHz, high gain / low power
      - above 1
      - extracted
-     - 7.84
-     - 7.39
-     - 7.59
-     - 7.77
-   * - Rollett K min, both modes, every ground wire at 1.0 nH
+     - 1.36 / 1.76
+     - 1.69 / 1.89
+     - 1.34 / 1.78
+     - 1.16 / 1.45
+   * - Rollett K min, every ground wire at 1.0 nH, high gain / low power
      - above 1
      - extracted
-     - 2.87
-     - 2.67
-     - 2.71
-     - 2.62
+     - 1.79 / 1.79
+     - 1.71 / 1.71
+     - 1.71 / 1.71
+     - 1.86 / 1.86
+   * - S21 at 2.4 GHz over the in-band minimum, high gain / low power (dB)
+     - at most 0
+     - extracted
+     - -8.22 / -7.88
+     - -6.44 / -6.18
+     - -7.76 / -7.20
+     - -10.21 / -9.88
    * - Low-power over high-gain supply current
      - at most 0.40
      - extracted
-     - 0.354
      - 0.355
      - 0.354
-     - 0.356
+     - 0.357
+     - 0.362
    * - Supply impedance on the core, 3.1 to 4.8 GHz, max (ohm)
      - at most 6
      - extracted
-     - 5.74
-     - 5.67
-     - 5.63
-     - 5.72
+     - 5.62
+     - 5.65
+     - 5.62
+     - 5.41
+   * - -1 dB frequency of the output stages, high gain (GHz)
+     - at least 4.8 (pending)
+     - extracted
+     - 4.28
+     - 4.15
+     - 4.20
+     - 4.43
    * - S21 at 4 GHz, high gain (dB)
      - 
      - model
-     - 20.73
-     - 17.32
-     - 19.63
-     - 23.97
+     - 22.10
+     - 17.65
+     - 22.22
+     - 26.74
    * - Model S21 at 4 GHz minus the transistors' (dB)
      - within 1
      - model and extracted
-     - 0.02
+     - 0.00
      - 0.01
-     - 0.03
+     - 0.01
      - 0.01
    * - Noise figure max, high gain (dB)
      - 
      - model
-     - 3.50
-     - 4.64
-     - 3.00
-     - 3.14
+     - 5.22
+     - 6.95
+     - 4.33
+     - 3.47
    * - Input 1 dB compression at 4 GHz (dBm)
      - 
      - model
-     - -21.32
-     - -20.90
-     - -23.74
-     - -23.34
+     - -22.45
+     - -20.85
+     - -25.71
+     - -26.28
    * - Highest S21 from 1 to 8 GHz over the in-band minimum, high gain (dB)
-     - at most 6
+     - at most 6 (pending)
      - model
-     - 3.47
-     - 4.01
-     - 3.80
-     - 3.34
+     - 5.28
+     - 5.12
+     - 6.14
+     - 5.89
 
-At tt the supply power in high gain is 24.4 mW (limit 32 mW). Across 30 fixed-seed mismatch samples at tt the high-gain supply current stays within -2.99 % and +6.04 % of its typical value (limit 15 %). The noise figure at tt is 3.44 dB, within the 3.5 dB stretch goal. Half the in-band spread of S21 at tt is 1.09 dB, which misses the 1 dB stretch goal. The noise figure at ss_hot is the figure closest to its limit, with 0.35 dB to spare.
+At tt the supply power in high gain is 24.5 mW (limit 32 mW). Across 30 fixed-seed mismatch samples at tt the high-gain supply current stays within -4.27 % and +5.74 % of its typical value (limit 15 %). The noise figure at tt is 5.22 dB, which misses both the limit and the 3.5 dB stretch goal, and half the in-band spread of S21 at tt is 2.64 dB, which misses the 1 dB stretch goal. Four rows stand pending with three recorded attempts each: the noise figure, the compression point at the cold corners, the output stages' bandwidth and the model's gain peak at ss_cold (Known limits).
 
-The six crossings of the specification's ranges that the corners do not hold (fast and hot at 1.62 V, slow and cold at 1.98 V, and others with resistors and capacitors at either end) meet every row on the extracted core with the package (``make crossings``, 2026-12-23). The thinnest margin there is the compression point, -24.20 dBm at ff, 1.98 V, -40 C with resistors and capacitors high. The record is in Crossings of the specification's ranges.
+The six crossings of the specification's ranges that the corners do not hold meet every row but the compression point on the extracted core with the coils and the package (``make crossings``, 2026-12-23). The compression point misses at the three cold crossings, by up to 1.24 dB at ff, 1.98 V, -40 C with resistors and capacitors high, where K also keeps its thinnest margin (1.06). The record is in Crossings of the specification's ranges.
 
 Package
 -------
@@ -640,7 +680,7 @@ Curves
 
 .. image:: s21.png
 
-S21 is a band-pass with a peak on each side of the band, near 2.85 and 5.2 GHz, where the two poles of the input stage's load sit. S21 at 2.4 GHz stays below the in-band minimum in both modes at every corner. Out of the band, S11 rises to about -7 dB near 1 GHz at ff_cold.
+S21 is a band-pass with one broad peak near 3.8 GHz. With the coils' own capacitance on cg_d and cs_in, the input stage's load resonates once in the band, and L_G's resonance with cs_in lies above 15 GHz. S21 spreads over 5.0 to 6.2 dB between the band edges, falling most toward 4.8 GHz, and S21 at 2.4 GHz stays at least 6.2 dB below the in-band minimum in both modes at every corner. Out of the band, S11 rises to about -5.5 dB at 1 GHz at ff_cold. The curves come from the clean-clone run of ``.ci/run`` on 2026-12-23.
 
 .. image:: s11.png
 
@@ -661,23 +701,23 @@ Linearity
      - Slopes of 1 and 3 hold (dBm per tone)
      - Model IP1dB (dBm)
    * - tt
-     - -10.76
-     - -80 to -43.5
-     - -21.32
+     - -11.91
+     - -80 to -44.0
+     - -22.45
    * - ss_hot
-     - -11.27
+     - -11.26
      - -80 to -39.5
-     - -20.89
+     - -20.85
    * - ss_cold
-     - -13.85
-     - -80 to -42.0
-     - -23.74
+     - -15.72
+     - -80 to -44.0
+     - -25.71
    * - ff_cold
-     - -12.59
-     - -80 to -46.5
-     - -23.34
+     - -15.06
+     - -80 to -51.0
+     - -26.28
 
-The intercept lies 9.6 to 10.8 dB above the model's compression point, near the 9.6 dB of a pure third-order curve, and the readings over the range where the slopes hold spread by less than 0.09 dB.
+The intercept lies 9.6 to 11.3 dB above the model's compression point, near the 9.6 dB of a pure third-order curve, and the readings over the range where the slopes hold spread by less than 0.09 dB.
 
 Wideband flatness
 -----------------
@@ -695,76 +735,76 @@ Wideband flatness
      - Model peak, 1 to 8 GHz
      - Largest gap, 1 to 8 GHz (dB)
    * - tt, high gain
-     - 20.67
-     - 1.97
-     - 20.66
-     - 2.19
-     - 24.14 dB at 2.85 GHz
-     - 0.66
+     - 17.19
+     - 5.28
+     - 17.19
+     - 5.28
+     - 22.47 dB at 3.80 GHz
+     - 0.03
    * - ss_hot, high gain
-     - 17.31
-     - 2.23
-     - 17.30
-     - 2.34
-     - 21.32 dB at 2.80 GHz
-     - 0.61
+     - 12.82
+     - 5.12
+     - 12.81
+     - 5.13
+     - 17.94 dB at 3.80 GHz
+     - 0.03
    * - ss_cold, high gain
-     - 19.60
-     - 1.92
-     - 19.57
-     - 2.09
-     - 23.40 dB at 2.80 GHz
-     - 0.61
+     - 16.53
+     - 6.14
+     - 16.52
+     - 6.15
+     - 22.67 dB at 3.80 GHz
+     - 0.03
    * - ff_cold, high gain
-     - 23.64
-     - 2.07
-     - 23.73
-     - 2.29
-     - 26.98 dB at 2.90 GHz
-     - 0.78
+     - 21.50
+     - 5.89
+     - 21.48
+     - 5.90
+     - 27.39 dB at 3.75 GHz
+     - 0.03
    * - tt, low power
-     - 13.44
-     - 3.42
-     - 13.58
-     - 3.43
-     - 18.21 dB at 2.85 GHz
-     - 0.67
-   * - ss_hot, low power
-     - 10.19
-     - 3.42
-     - 10.26
-     - 3.42
-     - 15.38 dB at 2.80 GHz
-     - 0.61
-   * - ss_cold, low power
-     - 10.78
-     - 3.40
      - 10.86
-     - 3.40
-     - 16.00 dB at 2.80 GHz
-     - 0.59
+     - 5.07
+     - 10.86
+     - 5.07
+     - 15.93 dB at 3.85 GHz
+     - 0.03
+   * - ss_hot, low power
+     - 6.45
+     - 5.00
+     - 6.44
+     - 5.02
+     - 11.45 dB at 3.80 GHz
+     - 0.03
+   * - ss_cold, low power
+     - 8.57
+     - 5.94
+     - 8.54
+     - 5.96
+     - 14.50 dB at 3.85 GHz
+     - 0.04
    * - ff_cold, low power
-     - 17.12
-     - 3.50
-     - 17.34
-     - 3.56
-     - 21.64 dB at 2.90 GHz
-     - 0.75
+     - 15.95
+     - 5.47
+     - 15.95
+     - 5.46
+     - 21.42 dB at 3.80 GHz
+     - 0.03
 
-The in-band spread of the transistors' S21 is 2.1 to 2.3 dB in high gain and 3.4 to 3.6 dB in low power, so the response misses the stretch goal of plus or minus 1 dB at every corner. Most of the spread is the ripple of the input stage's staggered load, which the T-coil stage only partly fills (Design failures and checks, Flat response).
+The in-band spread of the transistors' S21 is 5.1 to 6.2 dB in high gain and 5.0 to 6.0 dB in low power, so the response misses the stretch goal of plus or minus 1 dB at every corner. The input stage's load resonates once in the band, near 3.8 GHz, with the coils' own capacitance, and the T-coil stage falls above 4.2 GHz (Design failures and checks, Flatness). The model lies within 0.04 dB of the transistors from 1 to 8 GHz, because its small-signal figures come from the whole network in one piece.
 
 .. image:: model.png
 
 The behavioural model
 ---------------------
 
-The model in ``model/`` treats the amplifier as three two-ports in cascade: the common-gate stage with its load and L_G (rfin to cs_in), the cascode with the T-coil (cs_in to fol_g), and the follower (fol_g to rfout). Its parameters come from block simulations of the extracted core that the command bench ``model`` runs at each corner:
+The model in ``model/`` describes the amplifier by its extracted core's pin data and its coils. Its parameters come from block simulations of the extracted core that the command bench ``model`` runs at each corner:
 
-* the core's short-circuit admittances at its eight pins from 1 to 8 GHz, with the coils feeding the operating point through bias tees, and with the core's grounds and vdd on their bond wires and the supply choke in place;
-* the correlation of the core's short-circuit noise currents from ``.noise``, for the pins of each stage;
+* the core's short-circuit admittances at its eight signal pins and its three grounds from 1 to 8 GHz, with the coils feeding the operating point through bias tees and the package's bonds holding only the DC path;
+* the correlation of the core's short-circuit noise currents from ``.noise``, for the pins of each stage with its ground;
 * one stepped 4 GHz tone through the whole circuit, read at rfin, cs_in, fol_g and rfout, which gives each stage's large-signal curve.
 
-The coils, pads and route capacitances are lumped elements in the model, read from the same netlists that the benches use. The model's S21 and S11 come from the cascade, its noise figure from the stages' noise correlation matrices carried through the cascade, and its compression and IIP3 from each stage's fitted curve. The same bench runs the sparam deck on the whole circuit, and the row model_s21 holds the model's S21 at 4 GHz within 1 dB of it. The model's noise figure lies within 0.06 dB of the noise bench's across the band at tt, ss_hot and ss_cold, and within 0.05 dB from 3.4 GHz up at ff_cold. Below that at ff_cold it reads high, by 0.75 dB at 3.1 GHz, because the stages' noise is correlated through the shared bond wires there and the model takes the stages' noise as independent (Design failures and checks, Model noise with the package's resistors). Its compression point lies 0.10 to 0.18 dB below the compression bench's, which reads the 1 dB point from 1 dB steps where the model's tone has 2 dB steps above -28 dBm.
+The coils and routes come from the coil table through ``model/spiral.py`` and ``model/coilnet.py``, and the model refuses to run when the netlists in ``spice/`` are not the ones the table gives. Each coil's and route's capacitance returns to its stage's ground, and the package's bonds are read from ``benches/package.spice``. The model's S21, S11 and noise figure come from the whole network solved in one piece, and its compression and IIP3 from three stages in cascade (the common-gate stage with its load and L_G, the cascode with the T-coil, the follower), each with its fitted curve. The same bench runs the sparam deck on the whole circuit, and the row model_s21 holds the model's S21 at 4 GHz within 1 dB of it. The cascade alone drops the core's entries between stages, which run through vdd and the ground bonds, and reads S21 up to 0.9 dB off from 1 to 8 GHz, so it serves only the compression model (Design failures and checks, Model with the coils' ground returns).
 
 Integration
 -----------
@@ -778,7 +818,13 @@ The drawn core measures 374.5 by 286.9 um (0.107 mm2). The signal path runs left
 Known limits
 ------------
 
-* The in-band spread of S21 misses the plus or minus 1 dB stretch goal at every corner, as the flatness record shows.
-* The input 1 dB compression point keeps 0.80 dB of margin at the crossing ff, 1.98 V, -40 C with resistors and capacitors high, less than at any corner.
-* The high-gain power is 24.4 mW against a budget of about 16 mW. The cascode runs at 3.3 mA for the noise of M2 and the follower at 8 mA for compression at the fast, cold, high-supply corner.
+* The noise figure in high gain is 6.95 dB at ss_hot and 5.22 dB at tt against the specification's 5.0 dB, with the coils as SKY130 builds them. The row stands in ``signoff/pending`` with three recorded attempts (Design failures and checks, Noise figure at ss_hot).
+* The input 1 dB compression point at 4 GHz is -25.73 dBm at ff_cold and -25.36 dBm at ss_cold against -25 dBm, and the cold corners' in-band gain spread puts the model's gain peak 6.14 dB above the in-band minimum at ss_cold against the project's 6 dB. Both follow from the gain spread between the corners, and both stand pending.
+* The output stages fall 1 dB from their 3.1 GHz gain at 4.15 GHz at ss_hot against the project's 4.8 GHz, pending.
+* L_G's and the T-coil's inner half's two inductance figures part by 6.5 and 7.2 %, and the model's capacitance across L_G lies 20 % below its extraction. These are listed misses of the coil checks.
+* In low power the model's compression point at 4 GHz is -29.4, -25.9, -31.1 and -34.1 dBm at tt, ss_hot, ss_cold and ff_cold (``make flatness``, 2026-12-23). The specification bounds compression in high gain only, so no row holds it.
+* The substrate's resistivity under the coils is assumed (10 ohm cm), and the model's substrate loss follows it.
+* rfin and rfout have a 100 fF pad and no bond wire, ESD or pad model in the benches, so you must add your own pad, ESD and bond to the input's match.
+* The in-band spread of S21 misses the plus or minus 1 dB stretch goal at every corner.
+* The high-gain power is 24.4 mW against a budget of about 16 mW. The cascode runs at 3.3 mA and the follower at 8 mA, which the low-power gain at ss_hot needs with the coils' capacitance (Budget).
 * ``bias_ref`` is not drawn, so every result uses its schematic, and the sign-off labels the rows "on the schematic" for that reason.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets (R1 to R10), and a second reading added S1 to S4. The first cut as built was then reviewed (F1 to F6), and so was the plan for the drawn core (G1 to G6). The drawn core and the model were reviewed in turn (H1 to H11), and so was the plan for the package's grounds and the bias (J1 to J5). This table covers H1 to H7, H10, J1 and J4, which the redrawn core answers. H8, H9, H11, J2, J3 and J5 belong to the bias that tracks, which is not built yet, and they stand open. Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure that run gives now.
+The architecture was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets (R1 to R10), and a second reading added S1 to S4. The first cut as built was then reviewed (F1 to F6), and so was the plan for the drawn core (G1 to G6). The drawn core and the model were reviewed in turn (H1 to H11), and so was the plan for the package's grounds and the bias (J1 to J5). This table covers H1 to H7, H10, J1 and J4, which the redrawn core answers. H8, H9, H11, J2, J3 and J5 belong to the bias that tracks, which is not built yet, and they stand open. The packaged core was then reviewed (K1 to K4), and so was the plan for the coils (L1 to L5). The last table covers K1, K3, K4 and L1 to L5, which the coils as SKY130 builds them answer. K2, the input's pad, ESD and bond, belongs to a later step and stands open. Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure that run gives now.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23, which simulates the drawn core from its merged extraction together with the schematic of ``bias_ref`` and the lumped coils, and they name the worst of the four sign-off corners. That run simulates the core as redrawn with three ground pins, each pin on its bond wires, and the follower fed through its supply choke. Figures marked as crossings come from ``make crossings`` on the same day (see Crossings of the specification's ranges).
+Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23, which simulates the drawn core from its merged extraction together with the schematic of ``bias_ref`` and the lumped coils, and they name the worst of the four sign-off corners. That run simulates the core as redrawn with three ground pins, each pin on its bond wires, and the follower fed through its supply choke. Figures marked as crossings come from ``make crossings`` on the same day (see Crossings of the specification's ranges). These figures are those of the design before its coils were modelled from their spirals; the last table gives the figures of the design as it is now.
 
 Findings of the first review
 ----------------------------
@@ -179,7 +179,7 @@ Review of the plan for the drawn core
    * - G4
      - Dropping the estimated wire loads once the core is drawn also drops the routes outside it.
      - moderate
-     - ``spice/wires.spice`` now holds only the routes from the core's pins to the coils and pads, 10 fF on each of nine RF nets, to the ground of the stage beside each. The core's own wiring comes from the extraction.
+     - ``spice/wires.spice`` held only the routes from the core's pins to the coils and pads, 10 fF on each of nine RF nets, to the ground of the stage beside each, until the floorplan's routes replaced them (K3). The core's own wiring comes from the extraction.
      - The wire loads' file.
    * - G6
      - The worst LP and IP1dB cases were at ff with resistors and capacitors high, a pairing that no CI corner has.
@@ -253,3 +253,58 @@ These findings came from runs of the first drawn core outside CI, on copies whos
      - LVS of the core (PASS). The planted fault ``tests/faults/follower_ground_join.patch``, which joins the follower's ground to the input stage's in the layout and the schematic alike, fails row k_min at every corner (K from -1.07 to -0.28, faults check of the same run).
 
 H8, H9 and H11, and J2, J3 and J5, concern a bias that tracks over the whole range and the drawn reference. They are not built yet. The start-up pull-up of H9 (pfet w = 0.42, l = 20) still stops ngspice's model check at ss, as a run of every device geometry of the core and the reference at tt, ss, ff, sf and fs with model checks on showed. Every other geometry ran there, and the pfet w = 2, l = 0.15 of the mode switches drew BSIM4 warnings (A2, Pdibl1, Pdibl2) at ff only.
+
+Findings on the packaged core and on the plan for the coils
+-----------------------------------------------------------
+
+Unless a row says otherwise, the figures in this table come from ``signoff run signoff/klarwideband.toml`` and ``signoff run signoff/coils.toml`` on 2026-12-23, with every coil simulated as its spiral's pi model and every route with its length's inductance, resistance and capacitance. Rows marked as network runs come from the Python network of the core's measured pin data with the coils' pi models, outside CI (Design failures and checks, Coils as SKY130 builds them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, and its figure now
+   * - K1
+     - Every coil carried 10 fF a terminal, while a SKY130 spiral of the design's values carries 70 to 250 fF. With honest capacitance the signed-off network fell to 4.56 dB in high gain at tt.
+     - critical
+     - Each coil is a square met5 spiral whose pi model comes from its geometry (``model/spiral.py``), drawn by ``layout/coils.tcl`` and checked against Magic's extraction. The network was redesigned with them: L_S 4.47 nH, L_D1 3.51 nH, L_G 0.46 nH, the T-coil 5.87 nH with k 0.33, L_FD 7.21 nH, and C_D1 taken out of the core. The signed-off values as spirals gave 4.59 dB at tt and 1.22 dB at ss_hot in high gain (network run).
+     - Every row at every corner in both modes with the coils' models: S21 in high gain 12.81 dB at ss_hot, in low power 6.44 dB, S11 -8.41 dB at ff_cold, K 1.16 at ff_cold. nf_hg (6.95 dB at ss_hot), ip1db (-25.73 dBm at ff_cold), output_bandwidth (4.15 GHz) and model_s21_peak (6.14 dB at ss_cold) are missed and pending with three attempts each. ``signoff/coils.toml``: DRC and LVS of every spiral, and the model's capacitances within 15 % of the extraction for every coil and kind but L_G's across its terminals (0.80, listed).
+   * - K3
+     - Every route from a core pin to a coil was 10 fF, whatever its length.
+     - serious
+     - The floorplan places the coils in one row above the core by a stated rule with 20 um of clearance, and ``spice/wires.spice`` gives each route its Manhattan length of 6 um met5: its inductance, resistance and capacitance from the kit's metal5 values. The routes run from 20 um (the T-coil's tap) to 519 um (L_S), with 2.3 to 60 fF and 0.01 to 0.5 nH. The macro is 885 by 582 um (0.515 mm2).
+     - The route table in the datasheet. Rows s21_hg (12.81 dB at ss_hot) and s21_2g4 (-6.18 dB at ss_hot in low power, the highest).
+   * - K4
+     - The supply choke L_FD (8 nH) was a 190 um spiral resonating near 4 GHz with no capacitance in its model.
+     - moderate
+     - L_FD is a spiral like the others: 6 turns, 6 um wide, 180 um, 7.21 nH with 222 fF to the substrate, and it resonates at 8.4 GHz, above the band. It stays a choke, because the supply feed without a coil lost K with the package (Package grounds).
+     - Rows k_min (1.16 at ff_cold) and k_package (1.71 at ss_hot and ss_cold with every wire at 1.0 nH).
+   * - L1
+     - The gain window closes across the coil and bias steps: HG near 8 dB and LP near 1 dB at ss_hot at the bias step's currents.
+     - critical
+     - The budget at ss_hot, node by node, is in the datasheet (Budget). At the present currents the network holds 12.81 dB in high gain and 6.44 dB in low power at ss_hot. The cascode's 3.3 mA and the follower's 8.1 mA stay above the bias step's 2.5 and 4 to 5 mA, and that current is what pays for the low-power row; at the bias step's currents S21 in low power at ss_hot would fall an estimated 2 to 3 dB, below the limit (scaled, not simulated).
+     - Rows s21_hg and s21_lp at ss_hot (12.81 and 6.44 dB). ``make budget``.
+   * - L2
+     - NF at ss_hot rises past 5.0 dB once L_G's capacitance takes the step-up into M2 down.
+     - critical
+     - The noise bench at ss_hot ran on every candidate network, and its budget names the contributors: at 4 GHz M1 54 %, the input stage's load coils 23 %, M2 and M3 12 %, L_S 4.5 %. No network held NF at 5.0 dB with the low-power row. A patterned ground shield would pay about 0.3 dB; the rest needs more gain before M2 (Design failures and checks, Noise figure at ss_hot).
+     - Row nf_hg: 6.95 dB at ss_hot, pending with three attempts. ``make budget``: NF 5.46 dB at 4 GHz.
+   * - L3
+     - The model's checks could not fail: no extracted inductance, k from three current-sheet values, a spiral extracted as one net.
+     - serious
+     - L is computed twice, by the current-sheet expression and by the drawn segments' partial inductances (Greenhouse with Grover's expressions). Each drawn spiral is cut at its ends, its tap and its underpass by short met5 resistors (``res_generic_m5``), so the extraction reports the capacitance across its terminals and between the T-coil's windings.
+     - ``tests/test_spiral.py``: the two inductances agree within 3.3 % for L_S, L_D1, L_FD and the T-coil's whole, outer half and mutual (0.6 %); L_G and the T-coil's inner half L_B miss by 6.5 and 7.2 % and are listed. Rows of ``signoff/coils.toml``: substrate 2 to 11 % above the extraction, across and between windings within 10 % but L_G (20 %, listed).
+   * - L4
+     - The tap route cancels part of the T-coil's mutual inductance, which routes with capacitance only never show.
+     - serious
+     - Every route carries its inductance in the benches. The T-coil sits with its tap's lead over cs_d, so the tap route is 20 um (0.01 nH), and its effective k is 0.310 against 0.331 alone.
+     - Rows s21_hg, k_min (1.16 at ff_cold) and output_bandwidth (4.15 GHz at ss_hot, pending).
+   * - L5
+     - A 6 um met5 trace gives Q near 6 to 7.6, not 10, and at Q 10 no coil above about 3.3 nH resonates above 7.2 GHz.
+     - serious
+     - Each coil's series resistance is the larger of its trace's at 4 GHz (sheet resistance at the corner, skin and proximity effect) and that of a Q of 10, and the coil table states each coil's own Q at 27 C (7.4 to 9.4, and 3.5 for the 0.46 nH L_G). Every coil resonates above 7.2 GHz: L_S at 11.2, L_D1 at 14.3, the T-coil at 8.8 and L_FD at 8.4 GHz, and L_G above the model's 40 GHz sweep.
+     - The coil table in the datasheet (``python3 -m model.coilnet report``); every row with the coils' models.

@@ -155,7 +155,7 @@ Resonance of L_G above the band
    The first networks from the search had L_G near 0.7 nH, and the sparam bench gave K = 0.12 at ff_cold near 14.8 GHz with S11 at -1.3 dB there. L_G with its routes (about 0.15 nH) resonated with cs_in's capacitance in the top of the sweep, where the cascode's input shows a negative resistance. With L_G at 0.46, 0.68, 1.36, 2.05 and 3.22 nH, K at ff_cold was 1.12, 0.12, -0.99, -0.82 and 2.72, and S21 in low power at ss_hot 6.66, 6.44, 5.61, 4.86 and 4.41 dB (``signoff sim ... sparam``). L_G is 0.46 nH, whose resonance lies above 15 GHz, and K is above 1.16 at every corner.
 
 Noise figure at ss_hot
-   With the coils as they are built, NF at ss_hot is 6.95 dB against the limit of 5.0, and 5.22 dB at tt. The noise bench at 4 GHz gives M1 54 % of the output noise, L_D1's series and substrate loss 17 %, M2 11 % and L_S 4 %. The coils' capacitance takes the step-up into M2's gate from 17 to 21 dB down to 14 dB, so M2 and the load count more. Three attempts were recorded (network runs, ss_hot):
+   With the coils as they are built, NF at ss_hot is 6.95 dB against the limit of 5.0, and 5.22 dB at tt. The noise bench at 4 GHz gives M1 54 % of the output noise, L_D1's series and substrate loss 17 %, M2 11 % and L_S 4 %. The coils' capacitance takes the gain from rfin to M2's gate at 4 GHz from 16.8 to 14.5 dB, so M2 and the load count more. Three attempts were recorded (network runs, ss_hot):
 
    1. A search of the four coils' geometry with C_D1 in place and NF weighted first: 6.63 dB, with S21 in low power 3.50 dB.
    2. The same with C_D1 taken out: 6.35 dB, with S21 in low power 3.75 dB.
@@ -185,4 +185,4 @@ Model with the coils' ground returns
    With the coils' substrate and route capacitance returning to the stage grounds, the model's S21 at 4 GHz fell 1.30 dB below the circuit's at tt, because the model held the grounds ideal while the circuit reaches them through the bond wires. The model bench now measures vss_in, vss and vss_out as pins of the core, stamps the package's bonds from ``benches/package.spice``, and returns each coil's shunts to its stage's ground. The cascade of three stages still dropped the core's entries between stages (through vdd and the bonds), 0.3 to 0.9 dB from 1 to 8 GHz, so the model's small-signal figures come from the whole network in one piece, and the stages keep the gains and curves of the compression model.
 
 Flatness
-   Half the in-band spread of S21 at tt is 2.55 dB in high gain, against the stretch goal of 1 dB. The searches reached 0.9 to 1.2 dB at tt only with L_G and L_D1 as tanks of 8 and 11 nH, whose networks missed S21 in low power at ss_hot. A flat response with the gain rows held needs the gain spread between the corners to narrow first, so the stretch goal waits for a bias whose gm holds over the range.
+   Half the in-band spread of S21 at tt is 2.64 dB in high gain, against the stretch goal of 1 dB. The searches reached 0.9 to 1.0 dB at tt (network runs) only with L_G and L_D1 as tanks of 8 and 11 to 12 nH, whose networks missed S21 in low power at ss_hot. A flat response with the gain rows held needs the gain spread between the corners to narrow first, so the stretch goal waits for a bias whose gm holds over the range.
