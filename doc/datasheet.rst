@@ -232,7 +232,7 @@ The five coils stand outside the core, in one row above it (Floorplan). Each is 
 
 L is given twice: by the current-sheet expression, which the benches use, and by the straight segments' partial inductances (Greenhouse's method with Grover's expressions). The two agree within 3.3 % except for L_G and the T-coil's inner half L_B, where they part by 6.5 and 7.2 % (Known limits). Series R is the sum over the windings at 27 C, and it rises 3.5e-3 a kelvin. The self-resonance is read from the model with terminal b grounded. L_D1's and L_G's capacitance are part of the input stage's load, which has no capacitor of its own at cg_d, and L_S's is part of the input's tank with the pad and M1. L_FD is a choke, whose 8.4 GHz resonance lies above the band.
 
-The T-coil is one tapped spiral: L_A is its outer six turns from td_r to the tap and L_B its inner turn from the tap to fol_g, wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. Its coupling is 0.331 from the geometry, and 0.310 with the 20 um route from the tap to cs_d, whose own inductance adds to both halves. If you swap the T-coil's ends, the gain falls by about 10 dB (faults check of the sign-off run, with the planted fault ``tests/faults/tcoil_ends_swapped.patch``).
+The T-coil is one tapped spiral: L_A is its outer six turns from td_r to the tap and L_B its inner turn from the tap to fol_g, wound in the same sense, so that current from td_r to fol_g sees L_A + L_B + 2M. Its coupling is 0.331 from the geometry, and 0.310 with the 20 um route from the tap to cs_d, whose own inductance adds to both halves. If you swap the T-coil's ends, the gain falls by about 10 dB at every corner (sparam bench on a copy with the planted fault ``tests/faults/tcoil_ends_swapped.patch``, run outside CI), and the faults check of the sign-off run finds the low-power row missed.
 
 As a check of kind, ``make kit-spirals`` sets the expression and the coil model against the kit's three measured spiral models, taking square met5 spirals of the kit's turns, inner diameters (from the kit's LVS deck) and trace widths and spacings (from the kit's drawn test coils), run on 2026-12-23. The kit's spirals are metal3 octagons, so the square expression reads 18 to 23 % above the kit's L at 1 GHz, and the octagon expression 2 to 7 %. The model's self-resonance lands within 1 % of the kit's for the two five-turn spirals and 26 % above it for the three-turn one. It gates nothing.
 

@@ -184,5 +184,8 @@ Small windings' inductance
 Model with the coils' ground returns
    With the coils' substrate and route capacitance returning to the stage grounds, the model's S21 at 4 GHz fell 1.30 dB below the circuit's at tt, because the model held the grounds ideal while the circuit reaches them through the bond wires. The model bench now measures vss_in, vss and vss_out as pins of the core, stamps the package's bonds from ``benches/package.spice``, and returns each coil's shunts to its stage's ground. The cascade of three stages still dropped the core's entries between stages (through vdd and the bonds), 0.3 to 0.9 dB from 1 to 8 GHz, so the model's small-signal figures come from the whole network in one piece, and the stages keep the gains and curves of the compression model.
 
+Fault on the T-coil
+   The planted fault that coupled the T-coil's halves with the wrong sign patched the old coil netlist, and the model now takes its coils from the coil table, so a patch to the netlist alone would only make the model refuse stale netlists. The T-coil's sense is set by the drawn spiral, so the slip that a designer can make is in the connections: ``tests/faults/tcoil_ends_swapped.patch`` swaps the T-coil's outer and inner ends in ``model/coilnet.py`` and in the route netlist it writes. S21 then fell by about 10 dB at every corner in both modes, to 0.49, -3.80, -1.88 and 5.35 dB in low power at tt, ss_hot, ss_cold and ff_cold (lab run of the sparam bench on a patched copy), and the faults check of the sign-off run finds row s21_lp missed at every corner. The model's figures move with it, since the model follows the same connections.
+
 Flatness
    Half the in-band spread of S21 at tt is 2.64 dB in high gain, against the stretch goal of 1 dB. The searches reached 0.9 to 1.0 dB at tt (network runs) only with L_G and L_D1 as tanks of 8 and 11 to 12 nH, whose networks missed S21 in low power at ss_hot. A flat response with the gain rows held needs the gain spread between the corners to narrow first, so the stretch goal waits for a bias whose gm holds over the range.

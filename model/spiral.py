@@ -225,7 +225,9 @@ def shielded_edges(parts, width, spacing):
     """Edge length of the turns, each side weighed by the fringe that a neighbour leaves it.
 
     A neighbour at edge spacing s inside the fringe halo passes (2/pi) atan(s/halo)
-    of the fringe to the substrate, which is how Magic shields a fringe.
+    of the fringe to the substrate. Magic's extraction of two parallel 10 um met5
+    strips 2 and 4 um apart leaves 0.158 and 0.298 of the facing edge's fringe,
+    within 1.5 % of this form.
     """
     pitch = width + spacing
     total = 0.0
