@@ -38,6 +38,7 @@ layout:
 		tail -n 1 build/layout/$$script.log; \
 		grep "^ground path" build/layout/$$script.log || true; \
 	done
+	@$(PYTHON) -m model.coilnet check-pins build/layout/lna_core.log
 	@$(PYTHON) -m model.coilnet build/coils
 
 # Draw the core's picture for the documents with KLayout's Python module

@@ -381,7 +381,7 @@ The budget below is at ss_hot, where the gain and the noise figure are lowest, f
 
 The noise factor at 4 GHz is 3.52 (NF 5.46 dB), and the band's worst is 6.95 dB at 3.1 GHz, where the input stage's load is lowest. M1 gives most of the noise, as a common-gate input must. The coils of the input stage's load give the next share through their series and substrate loss, and M2 and M3 the third, because the coils' capacitance on cg_d and cs_in holds the gain into M2's gate near 14 dB.
 
-The currents are those of the mirror bank as built: M1 2.1 mA, the cascode 3.3 mA and the follower with the bias 8.1 mA at tt in high gain (Currents in the README). M1 sits at the 2.0 mA that the specification's budget gives it. The cascode and the follower carry 0.8 and about 4 mA more than that budget, and this current is what pays for the gain: with the cascode at 2.5 mA and the follower at 4 to 5 mA, S21 in low power at ss_hot would fall by an estimated 2 to 3 dB (the cascode's gm and the follower's gain scaled by their currents, not a simulation), from 6.44 dB to below the limit of 6 dB. The noise figure at ss_hot misses its limit at these currents already, and what would pay for it is named in the design failures (Noise figure at ss_hot).
+The currents are those of the mirror bank as built: M1 2.17 mA, the cascode 3.33 mA and the follower with the bias 8.14 mA at tt in high gain (Modes). M1 sits within 9 % of the 2.0 mA that the specification's budget gives it. The cascode and the follower carry 0.8 and about 4 mA more than that budget, and this current is what pays for the gain: with the cascode at 2.5 mA and the follower at 4 to 5 mA, S21 in low power at ss_hot would fall by an estimated 2 to 3 dB (the cascode's gm and the follower's gain scaled by their currents, not a simulation), from 6.44 dB to below the limit of 6 dB. The noise figure at ss_hot misses its limit at these currents already, and what would pay for it is named in the design failures (Noise figure at ss_hot).
 
 Floorplan
 ---------
@@ -396,15 +396,15 @@ Modes
 
 Drive ``hg`` to vdd for high gain and to 0 for low power. The pin drives an inverter and switch transistors inside the mirror bank, so any CMOS driver will do. In low power the supply current is 35 to 36 % of the high-gain current at every corner. After either edge of ``hg`` the bias settles to within 0.001 % of its steady value within the 18 us that the supply bench waits before it samples. The mode pin is static, so no timing applies to it.
 
-.. list-table:: Supply current at tt, 1.8 V, 27 C
+.. list-table:: Supply current at tt, 1.8 V, 27 C (supply bench, clean-clone run of ``.ci/run``, 2026-12-23)
    :header-rows: 1
 
    * - Branch
      - High gain (mA)
      - Low power (mA)
    * - CG stage (M1)
-     - 2.10
-     - 1.38
+     - 2.17
+     - 1.42
    * - Cascode (M2, M3)
      - 3.33
      - 1.70
@@ -412,8 +412,8 @@ Drive ``hg`` to vdd for high gain and to 0 for low power. The pin drives an inve
      - 8.14
      - 1.72
    * - Total
-     - 13.57 (24.4 mW)
-     - 4.80
+     - 13.63 (24.5 mW)
+     - 4.84
 
 The IP has no clocked logic, so it comes with no RTL, no logic bench, no OpenROAD flow and no logic fault.
 
@@ -826,5 +826,5 @@ Known limits
 * The substrate's resistivity under the coils is assumed (10 ohm cm), and the model's substrate loss follows it.
 * rfin and rfout have a 100 fF pad and no bond wire, ESD or pad model in the benches, so you must add your own pad, ESD and bond to the input's match.
 * The in-band spread of S21 misses the plus or minus 1 dB stretch goal at every corner.
-* The high-gain power is 24.4 mW against a budget of about 16 mW. The cascode runs at 3.3 mA and the follower at 8 mA, which the low-power gain at ss_hot needs with the coils' capacitance (Budget).
+* The high-gain power is 24.5 mW against a budget of about 16 mW. The cascode runs at 3.3 mA and the follower at 8 mA, which the low-power gain at ss_hot needs with the coils' capacitance (Budget).
 * ``bias_ref`` is not drawn, so every result uses its schematic, and the sign-off labels the rows "on the schematic" for that reason.

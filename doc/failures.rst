@@ -187,5 +187,11 @@ Model with the coils' ground returns
 Fault on the T-coil
    The planted fault that coupled the T-coil's halves with the wrong sign patched the old coil netlist, and the model now takes its coils from the coil table, so a patch to the netlist alone would only make the model refuse stale netlists. The T-coil's sense is set by the drawn spiral, so the slip that a designer can make is in the connections: ``tests/faults/tcoil_ends_swapped.patch`` swaps the T-coil's outer and inner ends in ``model/coilnet.py`` and in the route netlist it writes. S21 then fell by about 10 dB at every corner in both modes, to 0.49, -3.80, -1.88 and 5.35 dB in low power at tt, ss_hot, ss_cold and ff_cold (lab run of the sparam bench on a patched copy), and the faults check of the sign-off run finds row s21_lp missed at every corner. The model's figures move with it, since the model follows the same connections.
 
+Low-power compression fit at ff_cold
+   ``make flatness`` stopped at ff_cold in low power: the model's compression fit found only 4 tone steps within 3 dB of compression, where it needs 5. With the coils as built, the low-power compression point at ff_cold is near -34 dBm, below the tone deck's first step at -40 dBm plus a few steps. The tone deck now starts at -48 dBm, and the fit holds at every corner in both modes (``make flatness``, 2026-12-23).
+
+Records stopped by a missed row
+   ``make iip3`` stopped before writing its record, because ``signoff sim`` ends non-zero when a row is missed (model_s21_peak at ss_cold), and the target took that for a failed simulation. The record targets (``iip3``, ``flatness``, ``budget``, ``touchstone``) now stop only when the run ends non-zero without a missed row in its log, and still stop on any error line.
+
 Flatness
    Half the in-band spread of S21 at tt is 2.64 dB in high gain, against the stretch goal of 1 dB. The searches reached 0.9 to 1.0 dB at tt (network runs) only with L_G and L_D1 as tanks of 8 and 11 to 12 nH, whose networks missed S21 in low power at ss_hot. A flat response with the gain rows held needs the gain spread between the corners to narrow first, so the stretch goal waits for a bias whose gm holds over the range.

@@ -234,7 +234,34 @@ def build(table=ROOT / "layout" / "coils.tcl"):
     return spirals, models, route_list, rfout_route
 
 
+def check_pins(log):
+    """Hold the floorplan's pin points against the pins that the core's assembly drew."""
+    drawn = {name: [float(value) for value in box.split()] for name, box in
+             re.findall(r"(?m)^lna_core: port (\w+) on metal\d at ([-\d. ]+?) um$", Path(log).read_text())}
+    problems = []
+    for pin, (x, y) in PINS_AT.items():
+        if pin not in drawn:
+            problems.append(f"{pin} is not among the drawn pins")
+            continue
+        x1, y1, x2, y2 = drawn[pin]
+        if not (x1 - 1e-3 <= x <= x2 + 1e-3 and y1 - 1e-3 <= y <= y2 + 1e-3):
+            problems.append(f"{pin} at ({x}, {y}) lies outside its drawn box {drawn[pin]}")
+    top = max(box[3] for box in drawn.values()) if drawn else None
+    if top is None or abs(top - CORE[1]) > 1e-3:
+        problems.append(f"the core's top edge is {top}, the floorplan takes {CORE[1]}")
+    if problems:
+        raise sp.SpiralError("; ".join(problems))
+    print(f"coilnet: the floorplan's {len(PINS_AT)} pin points lie on the drawn pins")
+
+
 def main(argv):
+    if len(argv) > 2 and argv[1] == "check-pins":
+        try:
+            check_pins(argv[2])
+        except (sp.SpiralError, OSError) as error:
+            print(f"coilnet: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) > 1 and argv[1] == "report":
         report()
         return 0

@@ -106,3 +106,23 @@ def test_macro_outline_holds_everything():
         assert x2 - (x + TABLE[name].outer) >= coilnet.CLEARANCE - 1e-9
         assert y2 - (y + TABLE[name].outer) >= coilnet.CLEARANCE - 1e-9
     assert math.isclose(y1, -20.0)
+
+
+def pin_log(shift=0.0):
+    lines = []
+    for pin, (x, y) in coilnet.PINS_AT.items():
+        lines.append(f"lna_core: port {pin} on metal5 at {x - 2 + shift:.3f} {y - 2:.3f} {x + 2 + shift:.3f} {y:.3f} um")
+    return "\n".join(lines) + "\n"
+
+
+def test_pins_on_the_drawn_core(tmp_path):
+    print("checking the floorplan's pin points against a drawn core, and against one moved by 5 um")
+    log = tmp_path / "lna_core.log"
+    log.write_text(pin_log())
+    coilnet.check_pins(log)
+    log.write_text(pin_log(shift=5.0))
+    with pytest.raises(sp.SpiralError):
+        coilnet.check_pins(log)
+    log.write_text("\n".join(line for line in pin_log().splitlines() if " cs_d " not in line))
+    with pytest.raises(sp.SpiralError):
+        coilnet.check_pins(log)

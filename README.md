@@ -76,12 +76,12 @@ The benches give each ground pin its bond wires, 0.5 nH and 0.1 ohm a wire with 
 
 | Stage | Budget (mA) | High gain at tt (mA) | Low power at tt (mA) | Reason for the excess |
 |---|---|---|---|---|
-| CG input, M1 | about 2 | 2.10 | 1.38 | none |
+| CG input, M1 | about 2 | 2.17 | 1.42 | none |
 | Cascode, M2 and M3 | about 2.5 | 3.33 | 1.70 | the low-power gain at ss_hot and the noise of M2, 12 % of the output noise at ss_hot |
 | Follower and bias | about 4.3 | 8.14 | 1.72 | the low-power gain at ss_hot and compression at the output at the cold corners |
-| Total | about 8.8 (16 mW) | 13.57 (24.4 mW) | 4.80 | |
+| Total | about 8.8 (16 mW) | 13.63 (24.5 mW) | 4.84 | |
 
-The CG and cascode currents are read from the L_D1 and L_A branches, and the follower's with the bias as the rest of the supply current.
+The CG and cascode currents are read from the L_D1 and L_A branches, and the follower's with the bias as the rest of the supply current, in the supply bench of the clean-clone run of `.ci/run` on 2026-12-23.
 
 The behavioural model in `model/` is fitted at each corner by the command bench `model` from block simulations of the extracted core at its signal pins and its three grounds, in the same run, with the coils and routes from the coil table. Its S21 at 4 GHz lies within 0.01 dB of the transistors' at every corner (row model_s21, within 1 dB), its worst noise figure in the band within 0.01 dB of the noise bench's, and its compression point 0.18 to 0.55 dB below the compression bench's. The two-tone IIP3 and the wideband flatness record come from the model alone, and the datasheet (`doc/datasheet.rst`) gives them with the curves over every corner.
 
