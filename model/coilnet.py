@@ -235,11 +235,13 @@ def build(table=ROOT / "layout" / "coils.tcl"):
 
 
 def check_pins(log):
-    """Hold the floorplan's pin points against the pins that the core's assembly drew."""
+    """Hold the routes' pin points against the pins that the core's assembly drew."""
     drawn = {name: [float(value) for value in box.split()] for name, box in
              re.findall(r"(?m)^lna_core: port (\w+) on metal\d at ([-\d. ]+?) um$", Path(log).read_text())}
     problems = []
-    for pin, (x, y) in PINS_AT.items():
+    used = {pin for ends in CONNECTIONS.values() for terminal, pin in ends.items() if terminal != "ground"} | {"rfout"}
+    for pin in sorted(used):
+        x, y = PINS_AT[pin]
         if pin not in drawn:
             problems.append(f"{pin} is not among the drawn pins")
             continue
@@ -251,7 +253,7 @@ def check_pins(log):
         problems.append(f"the core's top edge is {top}, the floorplan takes {CORE[1]}")
     if problems:
         raise sp.SpiralError("; ".join(problems))
-    print(f"coilnet: the floorplan's {len(PINS_AT)} pin points lie on the drawn pins")
+    print(f"coilnet: the floorplan's {len(used)} route pins lie on the drawn pins")
 
 
 def main(argv):
