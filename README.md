@@ -100,7 +100,7 @@ make sim        # installs the Python packages, draws and extracts the core, run
 .ci/run         # installs the Python packages and any missing layout tools, runs pytest and the whole sign-off
 ```
 
-`make sim` lists the rows that are missed at tt after the table and fails only when a bench gives no figure. `make test` is the test command that `.ci/run` calls. It runs the unit tests of the measurement code, the coil model and the behavioural model, draws the core and the coils (`make layout`), then runs `signoff run` on each configuration in `signoff/`, and fails unless the verdict is PASS or OPEN. On a clean clone with an empty HOME, `.ci/run` took 288 s of wall time on 2026-12-23 at the final code commit, with the merged extraction simulated by every bench of `signoff/klarwideband.toml` (the model bench and the three planted faults of that configuration included), the per-finger extraction by the one row of `signoff/lna_core.toml`, and every spiral checked by `signoff/coils.toml`.
+`make sim` lists the rows that are missed at tt after the table and fails only when a bench gives no figure. `make test` is the test command that `.ci/run` calls. It runs the unit tests of the measurement code, the coil model and the behavioural model, draws the core and the coils (`make layout`), then runs `signoff run` on each configuration in `signoff/`, and fails unless the verdict is PASS or OPEN. On a clean clone with an empty HOME, `.ci/run` took 249 s of wall time on 2026-12-23 at the final code commit, with the merged extraction simulated by every bench of `signoff/klarwideband.toml` (the model bench and the three planted faults of that configuration included), the per-finger extraction by the one row of `signoff/lna_core.toml`, and every spiral checked by `signoff/coils.toml`.
 
 Other targets, run outside CI with recorded results:
 
