@@ -518,10 +518,10 @@ Every figure in this section comes from the clean-clone run of ``.ci/run`` on 20
    * - Rollett K min, every ground wire at 1.0 nH, high gain / low power
      - above 1
      - extracted
-     - 1.79 / 1.79
-     - 1.71 / 1.71
-     - 1.71 / 1.71
-     - 1.86 / 1.86
+     - 2.05 / 1.79
+     - 1.96 / 1.71
+     - 1.93 / 1.71
+     - 2.09 / 1.86
    * - S21 at 2.4 GHz over the in-band minimum, high gain / low power (dB)
      - at most 0
      - extracted
@@ -619,7 +619,7 @@ Each ground pin reaches the board through its own bond wires, and the three grou
      - 0.10, from the farthest finger of M5 to the rail
      - the output current, the follower's drain decoupling and its sink
 
-The IP needs no decoupling off the chip. Each stage's AC current closes on the chip through the capacitors beside it, so that its own bond carries little of it: the input stage's supply through R_S (300 ohm) and C_S (7.3 pF) to vss_in, the cascode through the decoupling array to vss, and the follower's drain through C_FD (11 pF) to vss_out. The output current must return through vss_out, so place the follower's two wires next to rfout. Every row holds with these wires, and K stays above 2.6 at every corner in both modes with every ground wire at 1.0 nH, twice the value above.
+The IP needs no decoupling off the chip. Each stage's AC current closes on the chip through the capacitors beside it, so that its own bond carries little of it: the input stage's supply through R_S (300 ohm) and C_S (7.3 pF) to vss_in, the cascode through the decoupling array to vss, and the follower's drain through C_FD (11 pF) to vss_out. The output current must return through vss_out, so place the follower's two wires next to rfout. The rows are judged with these wires, and K stays above 1.7 at every corner in both modes with every ground wire at 1.0 nH, twice the value above.
 
 .. list-table:: Electromigration on the stage paths, from the counts that ``make layout`` prints, against the kit's technology LEF at 90 C
    :header-rows: 1

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any circuit existed, by working concrete cases through it and recomputing its budgets (R1 to R10), and a second reading added S1 to S4. The first cut as built was then reviewed (F1 to F6), and so was the plan for the drawn core (G1 to G6). The drawn core and the model were reviewed in turn (H1 to H11), and so was the plan for the package's grounds and the bias (J1 to J5). This table covers H1 to H7, H10, J1 and J4, which the redrawn core answers. H8, H9, H11, J2, J3 and J5 belong to the bias that tracks, which is not built yet, and they stand open. The packaged core was then reviewed (K1 to K4), and so was the plan for the coils (L1 to L5). The last table covers K1, K3, K4 and L1 to L5, which the coils as SKY130 builds them answer. K2, the input's pad, ESD and bond, belongs to a later step and stands open. Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure that run gives now.
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23, which simulates the drawn core from its merged extraction together with the schematic of ``bias_ref`` and the lumped coils, and they name the worst of the four sign-off corners. That run simulates the core as redrawn with three ground pins, each pin on its bond wires, and the follower fed through its supply choke. Figures marked as crossings come from ``make crossings`` on the same day (see Crossings of the specification's ranges). These figures are those of the design before its coils were modelled from their spirals; the last table gives the figures of the design as it is now.
+Unless a row says otherwise, the figures name the worst of the four sign-off corners. In the first four tables (R, S, F and G) they come from ``signoff run signoff/klarwideband.toml`` on 2026-12-23 on the design before its coils were modelled from their spirals: the drawn core from its merged extraction, redrawn with three ground pins, each pin on its bond wires, and the follower fed through its supply choke, together with the schematic of ``bias_ref`` and the lumped coils. Figures marked as crossings come from ``make crossings`` on the same day (see Crossings of the specification's ranges). The last two tables give the figures of the design as it is now.
 
 Findings of the first review
 ----------------------------
@@ -190,7 +190,7 @@ Review of the plan for the drawn core
 Review of the drawn core and the model, and of the plan for the ground
 ----------------------------------------------------------------------
 
-These findings came from runs of the first drawn core outside CI, on copies whose ground was given an impedance, and from reading its layout scripts and the plan for the package's ground. The figures in the last column come from the sign-off run named above, on the redrawn core, unless a row names another run.
+These findings came from runs of the first drawn core outside CI, on copies whose ground was given an impedance, and from reading its layout scripts and the plan for the package's ground. The figures in the last column come from ``signoff run signoff/klarwideband.toml`` in the clean-clone run of ``.ci/run`` on 2026-12-23, with every coil as its spiral's pi model, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ These findings came from runs of the first drawn core outside CI, on copies whos
      - The IP was judged against an ideal ground. Through one 0.1 nH bond for the whole core K fell to -0.36 at tt, and three separate grounds on one 0.5 nH wire each gave K = -1.10 near 6.4 GHz on the schematic.
      - critical
      - Three ground pins, each beside its stage. Every bench gives each pin its bond wires (two on vss_in, one on vss, two on vss_out, 0.5 nH and 0.1 ohm a wire) and its path on the core. The follower's drain is fed through an 8 nH supply choke outside the core, so the output current returns through the follower's pin alone, and R_S is 300 ohm, so the input stage's ground is parted from vdd (Design failures and checks, Package grounds).
-     - Rows k_min (7.39 at ss_hot in LP), delta_max (0.576 at ff_cold), ring (0.035 mV at ss_cold) and s11 (-8.86 dB at ff_cold), all with the package's grounds. Project row k_package with every ground wire at 1.0 nH: 2.62 at ff_cold.
+     - Rows k_min (1.16 at ff_cold in HG), delta_max (0.65 at ff_cold), ring (0.039 mV at ss_cold) and s11 (-8.41 dB at ff_cold), all with the package's grounds. Project row k_package with every ground wire at 1.0 nH: 1.71 at ss_hot and ss_cold in LP.
    * - H2
      - The core's one vss bus, shared by the input stage and the follower, put 0.67 ohm under the CG stage, and S11 reached -5.38 dB at ff_cold.
      - serious
@@ -220,22 +220,22 @@ These findings came from runs of the first drawn core outside CI, on copies whos
      - The decoupling hung on 16 ohm met2 columns 330 um from the CG stage and read 6.1 to 6.3 ohm from the bus.
      - moderate
      - The array (12 damped units and 3 bare units, half the first one) sits beside the bank, with vdd on a metal5 sheet over it and vss on its metal3 bottom plates. Its script computes 0.245 ohm (vdd) and 0.141 ohm (vss) from its rails to the farthest unit.
-     - Project row supply_impedance: 5.74 ohm at tt from vdd to the middle ground on the core, 3.8 to 5.7 ohm from 3.1 to 4.8 GHz over the corners.
+     - Project row supply_impedance, the highest from 3.1 to 4.8 GHz, from vdd to the middle ground on the core: 5.62 ohm at tt, 5.41 to 5.65 ohm over the corners.
    * - H5
      - The NMOS replicas sat 150 to 330 um from the devices that they copy.
      - moderate
      - Each replica is drawn in its device's block and substrate region, in the same orientation, with dummies in its own diffusion: M1's in M1's row, M2's and M3's beside them, M4's and M5's beside the follower and the first row of the sink.
-     - LVS of the core in ``signoff run signoff/lna_core.toml`` (PASS). Row idd_hg_mismatch: -2.99 to +6.04 %.
+     - LVS of the core in ``signoff run signoff/lna_core.toml`` (PASS). Row idd_hg_mismatch: -4.27 to +5.74 %.
    * - H6
      - M1's fingers had one gate contact each, about 3.9 ohm in series with the gate, which costs 0.12 dB of NF at ss_hot.
      - moderate
      - Every finger of M1, M2, M3 and M4 is contacted at both ends, through a poly bar along each end of the fingers (``mos_unit ... both`` in ``layout/stage_units.tcl``).
-     - The layout. Neither the model (rgatemod 0) nor the capacitance-only extraction carries gate resistance, so no row sees the change. Row nf_hg: 4.65 dB at ss_hot.
+     - The layout. Neither the model (rgatemod 0) nor the capacitance-only extraction carries gate resistance, so no row sees the change. Row nf_hg: 6.95 dB at ss_hot, pending.
    * - H7
      - C_C's bottom plate loaded g2 with 27 fF, and 51 fF between rfin and cg_d across M1's plates cost 0.7 dB of S11.
      - moderate
      - C_C's top plate is on g2 and its bottom plate on cs_in. M1's source and drain leave through opposite halves of each finger, to straps above and below the row, so the two nets no longer face each other. Magic's extraction of the input stage alone gives 9.7 fF between rfin and cg_d (run while drawing the block).
-     - Rows s21_hg (17.30 dB at ss_hot) and s11 (-8.86 dB at ff_cold).
+     - Rows s21_hg (12.81 dB at ss_hot) and s11 (-8.41 dB at ff_cold).
    * - H10
      - 43 % of the 701 by 271 um core lay outside any block.
      - minor
@@ -245,12 +245,12 @@ These findings came from runs of the first drawn core outside CI, on copies whos
      - Four bond wires on one pin are 0.31 nH, not 0.125 nH, because neighbouring wires couple near 0.5.
      - serious
      - Each wire is its own inductor in ``benches/package.spice``, and the two wires on one pin couple 0.5. The design needs two wires on the input stage's and the follower's pins and one on the middle's.
-     - Rows k_min and ring at every corner, figures as in H1. Row k_package: 2.62 at ff_cold with every wire at 1.0 nH.
+     - Rows k_min and ring at every corner, figures as in H1. Row k_package: 1.71 at ss_hot and ss_cold in LP with every wire at 1.0 nH.
    * - J4
      - A replica drawn in its device's substrate region extracts with that stage's ground as body, against the bank's vss in the schematic.
      - serious
      - The mirror bank has a ground port for each stage. Each replica's source, body and filter capacitor take its device's ground, and only the bank's PMOS side, input mirror and inverters stay on vss. The input stage and the follower are each drawn over their own substrate region (Magic's isosub, GDS 81/53).
-     - LVS of the core (PASS). The planted fault ``tests/faults/follower_ground_join.patch``, which joins the follower's ground to the input stage's in the layout and the schematic alike, fails row k_min at every corner (K from -1.07 to -0.28, faults check of the same run).
+     - LVS of the core (PASS). The planted fault ``tests/faults/follower_ground_join.patch``, which joins the follower's ground to the input stage's in the layout and the schematic alike, fails row k_min in the faults check of the same run.
 
 H8, H9 and H11, and J2, J3 and J5, concern a bias that tracks over the whole range and the drawn reference. They are not built yet. The start-up pull-up of H9 (pfet w = 0.42, l = 20) still stops ngspice's model check at ss, as a run of every device geometry of the core and the reference at tt, ss, ff, sf and fs with model checks on showed. Every other geometry ran there, and the pfet w = 2, l = 0.15 of the mode switches drew BSIM4 warnings (A2, Pdibl1, Pdibl2) at ff only.
 
